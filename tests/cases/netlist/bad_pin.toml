@@ -1,0 +1,5 @@
+drive = 8
+rated_load_ff = 160
+pins = { A = "input", Y = "inout" }
+pair = [["MN1", "XMP1"]]
+restoring = ["MN1"]

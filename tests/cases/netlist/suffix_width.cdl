@@ -1,0 +1,3 @@
+.subckt INV A VGND VNB VPB VPWR Y
+MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.78u l=0.15
+.ends

@@ -1,0 +1,38 @@
+# Command line
+
+import argparse
+import sys
+
+from . import build, fold, implants, magfile, magic, netlist, template
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="unfold-pass", description="SKY130 pass-transistor cell generator")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_parser = commands.add_parser("build", help="build cells into build/")
+    build_parser.add_argument("names", nargs="+", metavar="NAME")
+    build_parser.add_argument("--build", default="build", help="build folder")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "build":
+        errors = (
+            build.BuildError,
+            magic.MagicError,
+            implants.ImplantError,
+            magfile.MagError,
+            netlist.NetlistError,
+            fold.FoldError,
+            template.TemplateError,
+        )
+        for name in arguments.names:
+            try:
+                count = build.build(name, arguments.build)
+            except errors as exc:
+                print(f"unfold-pass: {exc}", file=sys.stderr)
+                return 1
+            print(f"{name}: drc(full) count {count}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

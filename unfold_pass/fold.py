@@ -1,0 +1,71 @@
+# Device folding
+
+import dataclasses
+
+from unfold_pass.template import TemplateError
+
+
+class FoldError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    device: str
+    index: int
+    width: int
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def fold_width(width, band, least, name):
+    """Split a width into the fewest fingers of at most band, widest first."""
+    if band < least:
+        raise FoldError(f"device {name}: band of {band / 100:.2f} um is narrower than the least finger")
+    if width < least:
+        raise FoldError(
+            f"device {name}: width {width / 100:.2f} um is under the least finger of {least / 100:.2f} um"
+        )
+
+    count = -(-width // band)
+    narrow, extra = divmod(width, count)
+    if narrow < least:
+        raise FoldError(
+            f"device {name}: {count} fingers of {width / 100:.2f} um would be under "
+            f"the least finger of {least / 100:.2f} um"
+        )
+    return [narrow + 1] * extra + [narrow] * (count - extra)
+
+
+def fold_device(device, template):
+    try:
+        low, high = template.band_for(device.model)
+    except TemplateError as exc:
+        raise FoldError(f"device {device.name}: {exc}") from None
+    widths = fold_width(device.width, high - low, template.least_finger, device.name)
+
+    # Fold every copy and alternate orientation
+    fingers = []
+    for _ in range(device.multiplier * device.fingers):
+        for width in widths:
+            flipped = len(fingers) % 2 == 1
+            fingers.append(
+                Finger(
+                    device=device.name,
+                    index=len(fingers),
+                    width=width,
+                    model=device.model,
+                    drain=device.source if flipped else device.drain,
+                    gate=device.gate,
+                    source=device.drain if flipped else device.source,
+                    bulk=device.bulk,
+                )
+            )
+    return fingers
+
+
+def fold_cell(subckt, template):
+    return [finger for device in subckt.devices for finger in fold_device(device, template)]

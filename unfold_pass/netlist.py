@@ -1,0 +1,311 @@
+# CDL and recipe reader
+
+import dataclasses
+import re
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+from unfold_pass import template as template_module
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+COUNT = re.compile(r"\d+")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+PIN_KINDS = ("input", "output")
+
+# Geometry parameters that layout derives itself
+IGNORED_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+
+RECIPE_KEYS = ("drive", "rated_load_ff", "pins", "pair", "restoring")
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: int
+    length: int
+    multiplier: int
+    fingers: int
+    line: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+
+@dataclasses.dataclass(frozen=True)
+class Recipe:
+    drive: int
+    rated_load_ff: float
+    pins: dict[str, str]
+    pair: list[tuple[str, str]]
+    restoring: list[str]
+    source: str = dataclasses.field(default="recipe", compare=False)
+
+
+def statements(text, source):
+    """Join continuation lines, keeping the line of every token."""
+    result = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.sub(r"\s*=\s*", "=", raw.strip())
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not result:
+                raise NetlistError(f"{source}:{number}: continuation line with nothing to continue")
+            result[-1].extend((token, number) for token in line[1:].split())
+            continue
+        result.append([(token, number) for token in line.split()])
+    return result
+
+
+def length_units(text, where):
+    if not NUMBER.fullmatch(text):
+        raise NetlistError(f"{where}: {text!r} is not a length in um")
+    scaled = Decimal(text) * 100
+    if scaled <= 0:
+        raise NetlistError(f"{where}: {text} um is not a positive length")
+    if scaled != scaled.to_integral_value():
+        raise NetlistError(f"{where}: {text} um is off the 0.01 um grid")
+    return int(scaled)
+
+
+def count(text, where):
+    if not COUNT.fullmatch(text) or int(text) < 1:
+        raise NetlistError(f"{where}: {text!r} is not a positive whole number")
+    return int(text)
+
+
+def parse_device(tokens, source, models):
+    name, line = tokens[0]
+    where = f"{source}:{line}"
+
+    # Split nets and model from parameters
+    fields = [token for token, _ in tokens]
+    positional = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+    if positional != 6:
+        amount = "too few" if positional < 6 else "too many"
+        raise NetlistError(f"{where}: device {name} has {amount} fields for 4 nets and a model")
+    drain, gate, source_net, bulk, model = fields[1:6]
+    canonical = models.get(model.lower())
+    if canonical is None:
+        raise NetlistError(f"{where}: device {name} has unknown model {model}")
+
+    # Read parameters
+    parameters = {}
+    seen = set()
+    for token, token_line in tokens[6:]:
+        token_where = f"{source}:{token_line}"
+        key, equals, value = token.partition("=")
+        key = key.lower()
+        if not equals or not key or not value:
+            raise NetlistError(f"{token_where}: device {name} has a bad parameter {token!r}")
+        if key in seen:
+            raise NetlistError(f"{token_where}: device {name} sets {key} twice")
+        seen.add(key)
+        if key in IGNORED_PARAMETERS:
+            continue
+        if key not in ("w", "l", "m", "nf"):
+            raise NetlistError(f"{token_where}: device {name} has unknown parameter {key}")
+        parameters[key] = (value, f"{token_where}: device {name} {key}")
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"{where}: device {name} has no {key}")
+
+    return Device(
+        name=name,
+        drain=drain,
+        gate=gate,
+        source=source_net,
+        bulk=bulk,
+        model=canonical,
+        width=length_units(*parameters["w"]),
+        length=length_units(*parameters["l"]),
+        multiplier=count(*parameters["m"]) if "m" in parameters else 1,
+        fingers=count(*parameters["nf"]) if "nf" in parameters else 1,
+        line=line,
+    )
+
+
+def parse(text, source="netlist", template=None):
+    template = template or template_module.load()
+    models = {
+        model.lower(): model
+        for model in (template.pass_device, template.restoring_device, template.pull_up_device)
+    }
+
+    subckts = {}
+    current = None
+    for tokens in statements(text, source):
+        keyword, line = tokens[0]
+        where = f"{source}:{line}"
+        fields = [token for token, _ in tokens]
+        lowered = keyword.lower()
+
+        # Open a subcircuit
+        if lowered == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {current['name']}")
+            if len(fields) < 2:
+                raise NetlistError(f"{where}: .subckt has no name")
+            name, ports = fields[1], fields[2:]
+            if name in subckts:
+                raise NetlistError(f"{where}: .subckt {name} is defined twice")
+            for port in ports:
+                if "=" in port:
+                    raise NetlistError(f"{where}: .subckt {name} has a parameter {port!r}, not a port")
+                if ports.count(port) > 1:
+                    raise NetlistError(f"{where}: .subckt {name} lists port {port} twice")
+            current = {"name": name, "ports": tuple(ports), "devices": [], "seen": {}, "line": line}
+            continue
+
+        # Close it
+        if lowered == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            if len(fields) > 2 or (len(fields) == 2 and fields[1].lower() != current["name"].lower()):
+                raise NetlistError(f"{where}: .ends does not match .subckt {current['name']}")
+            subckts[current["name"]] = Subckt(current["name"], current["ports"], tuple(current["devices"]))
+            current = None
+            continue
+
+        if lowered == ".end":
+            break
+        if lowered.startswith("."):
+            raise NetlistError(f"{where}: unsupported statement {keyword}")
+        if lowered[0] not in "xm":
+            raise NetlistError(f"{where}: {keyword} is not an X or M device")
+
+        # Add a device
+        if current is None:
+            raise NetlistError(f"{where}: device {keyword} lies outside a .subckt")
+        device = parse_device(tokens, source, models)
+        first = current["seen"].get(device.name.upper())
+        if first is not None:
+            raise NetlistError(f"{where}: device {device.name} already defined on line {first}")
+        current["seen"][device.name.upper()] = line
+        current["devices"].append(device)
+
+    if current is not None:
+        raise NetlistError(f"{source}:{current['line']}: .subckt {current['name']} has no .ends")
+    return subckts
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise NetlistError(f"{path}: {exc.strerror}") from None
+
+
+def read_cdl(path, template=None):
+    return parse(read_text(path), str(path), template)
+
+
+def read_cell(path, name, template=None):
+    subckts = read_cdl(path, template)
+    if name not in subckts:
+        raise NetlistError(f"{path}: no .subckt {name}")
+    return subckts[name]
+
+
+def name_list(value, key, source):
+    if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+        raise NetlistError(f"{source}: {key} is not a list of device names")
+    return list(value)
+
+
+def read_recipe(path):
+    source = str(path)
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as exc:
+        raise NetlistError(f"{source}: {exc}") from None
+
+    # Check keys
+    for key in data:
+        if key not in RECIPE_KEYS:
+            raise NetlistError(f"{source}: unknown key {key}")
+    for key in RECIPE_KEYS:
+        if key not in data:
+            raise NetlistError(f"{source}: missing key {key}")
+
+    # Check drive and load
+    drive = data["drive"]
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise NetlistError(f"{source}: drive {drive!r} is not a positive whole number")
+    load = data["rated_load_ff"]
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+        raise NetlistError(f"{source}: rated_load_ff {load!r} is not a positive number")
+
+    # Check pins
+    pins = data["pins"]
+    if not isinstance(pins, dict):
+        raise NetlistError(f"{source}: pins is not a table")
+    for pin, kind in pins.items():
+        if kind not in PIN_KINDS:
+            raise NetlistError(f"{source}: pins.{pin} is {kind!r}, not \"input\" or \"output\"")
+
+    # Check partners and restoring devices
+    pair = data["pair"]
+    if not isinstance(pair, list):
+        raise NetlistError(f"{source}: pair is not a list")
+    for index, partners in enumerate(pair):
+        if len(name_list(partners, f"pair[{index}]", source)) != 2:
+            raise NetlistError(f"{source}: pair[{index}] does not name exactly two devices")
+    restoring = name_list(data["restoring"], "restoring", source)
+
+    return Recipe(
+        drive=drive,
+        rated_load_ff=float(load),
+        pins=dict(pins),
+        pair=[tuple(partners) for partners in pair],
+        restoring=restoring,
+        source=source,
+    )
+
+
+def check_recipe(recipe, subckt):
+    source = recipe.source
+
+    # Match pins to ports
+    for pin in recipe.pins:
+        if pin not in subckt.ports:
+            raise NetlistError(f"{source}: pins.{pin} is not a port of {subckt.name}")
+        if pin in SUPPLIES:
+            raise NetlistError(f"{source}: pins.{pin} is a supply, not a signal pin")
+    for port in subckt.ports:
+        if port not in SUPPLIES and port not in recipe.pins:
+            raise NetlistError(f"{source}: port {port} of {subckt.name} has no entry in pins")
+
+    # Match device names
+    names = {device.name for device in subckt.devices}
+    partnered = set()
+    for index, partners in enumerate(recipe.pair):
+        for name in partners:
+            if name not in names:
+                raise NetlistError(f"{source}: pair[{index}] names {name}, not a device of {subckt.name}")
+            if name in partnered:
+                raise NetlistError(f"{source}: pair[{index}] names {name}, already in another pair")
+            partnered.add(name)
+    for name in recipe.restoring:
+        if name not in names:
+            raise NetlistError(f"{source}: restoring names {name}, not a device of {subckt.name}")

@@ -1,0 +1,228 @@
+# Template rule table
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+# Kinds: a length lies on the 0.01 um grid and is held in 0.01 um units
+SCHEMA = {
+    "cell": {"name": "name", "height": "length", "track_pitch": "length", "site_width": "length"},
+    "rails": {"width": "length", "cut_low": "length", "cut_high": "length"},
+    "tracks": {"x_origin": "length", "x_pitch": "length", "y_origin": "length", "y_pitch": "length"},
+    "rows": {
+        "row_line": "length",
+        "n_band_low": "length",
+        "n_band_high": "length",
+        "lvt_band_low": "length",
+        "channel_low": "length",
+        "channel_high": "length",
+        "n_contact_row": "length",
+        "p_contact_row": "length",
+        "p_band_low": "length",
+        "p_band_high": "length",
+        "side_margin": "length",
+    },
+    "devices": {
+        "gate_pitch": "length",
+        "channel_length": "length",
+        "least_finger": "length",
+        "balance_ratio": "ratio",
+        "pass": "name",
+        "restoring": "name",
+        "pull_up": "name",
+        "magic": "map",
+    },
+    "taps": {"cell": "name", "pitch": "length"},
+    "implants": {"cut": "length", "psdm_to_poly_contact": "length"},
+}
+
+
+class TemplateError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Template:
+    name: str
+    height: int
+    track_pitch: int
+    site_width: int
+    rail_width: int
+    rail_cut_low: int
+    rail_cut_high: int
+    track_x_origin: int
+    track_x_pitch: int
+    track_y_origin: int
+    track_y_pitch: int
+    row_line: int
+    n_band_low: int
+    n_band_high: int
+    lvt_band_low: int
+    channel_low: int
+    channel_high: int
+    n_contact_row: int
+    p_contact_row: int
+    p_band_low: int
+    p_band_high: int
+    side_margin: int
+    gate_pitch: int
+    channel_length: int
+    least_finger: int
+    balance_ratio: float
+    pass_device: str
+    restoring_device: str
+    pull_up_device: str
+    magic_types: dict
+    tap_cell: str
+    tap_pitch: int
+    cut: int
+    psdm_to_poly_contact: int
+
+    @property
+    def n_band(self):
+        return self.n_band_high - self.n_band_low
+
+    @property
+    def lvt_band(self):
+        return self.n_band_high - self.lvt_band_low
+
+    @property
+    def p_band(self):
+        return self.p_band_high - self.p_band_low
+
+    @property
+    def psdm_low_nm(self):
+        """Lower PSDM edge of a logic cell, in nm, on the 0.005 um grid."""
+        return 10 * self.p_contact_row + 5 * self.cut + 10 * self.psdm_to_poly_contact
+
+    def band_for(self, model):
+        """Diffusion band (low, high) in 0.01 um units for a kit device."""
+        if model == self.pass_device:
+            return self.lvt_band_low, self.n_band_high
+        if model == self.restoring_device:
+            return self.n_band_low, self.n_band_high
+        if model == self.pull_up_device:
+            return self.p_band_low, self.p_band_high
+        raise TemplateError(f"device {model} has no band in template {self.name}")
+
+    def magic_type(self, model):
+        try:
+            return self.magic_types[model]
+        except KeyError:
+            raise TemplateError(f"device {model} has no Magic type in template {self.name}") from None
+
+
+FIELDS = {
+    ("cell", "name"): "name",
+    ("cell", "height"): "height",
+    ("cell", "track_pitch"): "track_pitch",
+    ("cell", "site_width"): "site_width",
+    ("rails", "width"): "rail_width",
+    ("rails", "cut_low"): "rail_cut_low",
+    ("rails", "cut_high"): "rail_cut_high",
+    ("tracks", "x_origin"): "track_x_origin",
+    ("tracks", "x_pitch"): "track_x_pitch",
+    ("tracks", "y_origin"): "track_y_origin",
+    ("tracks", "y_pitch"): "track_y_pitch",
+    ("devices", "pass"): "pass_device",
+    ("devices", "restoring"): "restoring_device",
+    ("devices", "pull_up"): "pull_up_device",
+    ("devices", "magic"): "magic_types",
+    ("taps", "cell"): "tap_cell",
+    ("taps", "pitch"): "tap_pitch",
+}
+
+
+def to_units(key, value):
+    """Length in um to whole 0.01 um units, refusing values off the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"{key}: {value!r} is not a length")
+    units = round(value * 100)
+    if abs(value * 100 - units) > 1e-6:
+        raise TemplateError(f"{key}: {value} um is off the 0.01 um grid")
+    if units < 0:
+        raise TemplateError(f"{key}: {value} um is negative")
+    return units
+
+
+def check_value(key, kind, value):
+    if kind == "length":
+        return to_units(key, value)
+    if kind == "ratio":
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise TemplateError(f"{key}: {value!r} is not a positive ratio")
+        return float(value)
+    if kind == "name":
+        if not isinstance(value, str) or not value:
+            raise TemplateError(f"{key}: {value!r} is not a name")
+        return value
+    if not isinstance(value, dict) or not all(isinstance(v, str) for v in value.values()):
+        raise TemplateError(f"{key}: {value!r} is not a table of names")
+    return dict(value)
+
+
+def parse(text, source="template"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as exc:
+        raise TemplateError(f"{source}: {exc}") from None
+
+    # Check tables and keys
+    values = {}
+    for table, entries in data.items():
+        if table not in SCHEMA:
+            raise TemplateError(f"{source}: unknown table [{table}]")
+        if not isinstance(entries, dict):
+            raise TemplateError(f"{source}: {table} is not a table")
+        for key, value in entries.items():
+            if key not in SCHEMA[table]:
+                raise TemplateError(f"{source}: unknown key {table}.{key}")
+            kind = SCHEMA[table][key]
+            field = FIELDS.get((table, key), key)
+            values[field] = check_value(f"{source}: {table}.{key}", kind, value)
+    for table, entries in SCHEMA.items():
+        for key in entries:
+            if FIELDS.get((table, key), key) not in values:
+                raise TemplateError(f"{source}: missing key {table}.{key}")
+
+    template = Template(**values)
+    check_rows(template, source)
+    return template
+
+
+def check_rows(template, source):
+    """Keep the bands, rows and rails in their order inside the cell."""
+    order = [
+        ("rows.n_band_low", template.n_band_low),
+        ("rows.lvt_band_low", template.lvt_band_low),
+        ("rows.n_band_high", template.n_band_high),
+        ("rows.n_contact_row", template.n_contact_row),
+        ("rows.row_line", template.row_line),
+        ("rows.p_contact_row", template.p_contact_row),
+        ("rows.p_band_low", template.p_band_low),
+        ("rows.p_band_high", template.p_band_high),
+        ("cell.height", template.height),
+    ]
+    for (low_key, low), (high_key, high) in zip(order, order[1:]):
+        if low >= high:
+            raise TemplateError(f"{source}: {low_key} must lie below {high_key}")
+    if template.channel_low != template.n_band_high or template.channel_high != template.p_band_low:
+        raise TemplateError(f"{source}: rows.channel_low and rows.channel_high must meet the bands")
+    if template.height % template.track_pitch:
+        raise TemplateError(f"{source}: cell.height is not a whole number of tracks")
+    if not template.rail_cut_low < template.rail_cut_high <= template.rail_width // 2:
+        raise TemplateError(f"{source}: rails.cut_low and rails.cut_high must lie inside the rail")
+    for model in (template.pass_device, template.restoring_device, template.pull_up_device):
+        if model not in template.magic_types:
+            raise TemplateError(f"{source}: devices.magic has no type for {model}")
+
+
+def load(name="unfold15t", folder=TEMPLATES):
+    path = Path(folder) / f"{name}.toml"
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise TemplateError(f"{path}: {exc.strerror}") from None
+    return parse(text, str(path))
