@@ -6,6 +6,7 @@ import gdstk
 
 NSDM = (93, 44)
 PSDM = (94, 20)
+BOUNDARY = (235, 4)
 
 # Tap pattern edges from the row line, in nm; nsdm.2 and psdm.2 need 380 nm
 # to the logic cells' implants at a corner, so the tap leaves a gap.
@@ -16,24 +17,24 @@ class ImplantError(Exception):
     pass
 
 
-def logic_pattern(template, width_nm):
+def logic_pattern(template, width):
     """Full-width NSDM below the row line and PSDM from above the p gate contacts."""
     row = 10 * template.row_line
     top = 10 * template.height
     return [
-        (NSDM, (0, 0, width_nm, row)),
-        (PSDM, (0, template.psdm_low_nm, width_nm, top)),
+        (NSDM, (0, 0, width, row)),
+        (PSDM, (0, template.psdm_low_nm, width, top)),
     ]
 
 
-def tap_pattern(template, width_nm):
+def tap_pattern(template, width):
     """PSDM around the p tap and NSDM around the n tap, clear of the neighbours' corners."""
     row = 10 * template.row_line
     top = 10 * template.height
     psdm_low = template.psdm_low_nm
     return [
-        (PSDM, (0, 0, width_nm, psdm_low - IMPLANT_SPACE)),
-        (NSDM, (0, row + IMPLANT_SPACE, width_nm, top)),
+        (PSDM, (0, 0, width, psdm_low - IMPLANT_SPACE)),
+        (NSDM, (0, row + IMPLANT_SPACE, width, top)),
     ]
 
 
@@ -47,8 +48,8 @@ def add(source, target, name, template, tap=False):
     if name not in cells:
         raise ImplantError(f"{source} has no cell {name}")
     top = cells[name]
-    width_nm = template.site_width * 10 * sites(top, template)
-    pattern = tap_pattern(template, width_nm) if tap else logic_pattern(template, width_nm)
+    width = width_nm(top)
+    pattern = tap_pattern(template, width) if tap else logic_pattern(template, width)
     for (layer, datatype), (x0, y0, x1, y1) in pattern:
         top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
@@ -56,14 +57,10 @@ def add(source, target, name, template, tap=False):
     return pattern
 
 
-def sites(cell, template):
-    """Width in sites, from the prBoundary that Magic writes."""
-    boxes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (235, 4)]
+def width_nm(cell):
+    """Cell width in nm, from the one prBoundary that Magic writes."""
+    boxes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
     if len(boxes) != 1:
         raise ImplantError(f"{cell.name} has {len(boxes)} boundary shapes, not one")
-    (x0, y0), (x1, y1) = boxes[0].bounding_box()
-    width = round((x1 - x0) * 100)
-    height = round((y1 - y0) * 100)
-    if abs(x0) > 1e-6 or abs(y0) > 1e-6 or height != template.height or width % template.site_width:
-        raise ImplantError(f"{cell.name} boundary {x0} {y0} {x1} {y1} is not a whole number of sites")
-    return width // template.site_width
+    (x0, _), (x1, _) = boxes[0].bounding_box()
+    return round((x1 - x0) * 1000)

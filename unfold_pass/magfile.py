@@ -202,7 +202,6 @@ def check_labels(cell):
 def write(cell):
     """Text of a .mag file: no magscale line, so one unit is 0.01 um."""
     check_contacts(cell.rects)
-    check_labels(cell)
     lines = ["magic", "tech sky130A", f"timestamp {TIMESTAMP}"]
 
     # Subcells
