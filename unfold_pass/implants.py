@@ -8,10 +8,6 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 BOUNDARY = (235, 4)
 
-# Tap pattern edges from the row line, in nm; nsdm.2 and psdm.2 need 380 nm
-# to the logic cells' implants at a corner, so the tap leaves a gap.
-IMPLANT_SPACE = 380
-
 
 class ImplantError(Exception):
     pass
@@ -23,18 +19,22 @@ def logic_pattern(template, width):
     top = 10 * template.height
     return [
         (NSDM, (0, 0, width, row)),
-        (PSDM, (0, template.psdm_low_nm, width, top)),
+        (PSDM, (0, 10 * template.psdm_low, width, top)),
     ]
 
 
 def tap_pattern(template, width):
-    """PSDM around the p tap and NSDM around the n tap, clear of the neighbours' corners."""
+    """PSDM around the p tap and NSDM around the n tap.
+
+    Both stop one implant spacing short of the logic pattern's edges, because a
+    neighbour's NSDM and PSDM would otherwise meet the tap's at a corner.
+    """
     row = 10 * template.row_line
     top = 10 * template.height
-    psdm_low = template.psdm_low_nm
+    space = 10 * template.implant_space
     return [
-        (PSDM, (0, 0, width, psdm_low - IMPLANT_SPACE)),
-        (NSDM, (0, row + IMPLANT_SPACE, width, top)),
+        (PSDM, (0, 0, width, 10 * template.psdm_low - space)),
+        (NSDM, (0, row + space, width, top)),
     ]
 
 

@@ -1,18 +1,7 @@
 # Frame, inverter and tap layouts
 
-from .magfile import CUT, Cell, Use
+from .magfile import Cell, Use
 
-# Kit rules used here, in 0.01 um
-LICON_DIFF_END = 6
-LICON_DIFF_SIDE = 4
-LICON_GATE = 7
-LICON_PITCH = 34
-LI_LICON_END = 8
-POLY_LICON = 5
-POLY_ENDCAP = 13
-TAP_LICON_END = 12
-NWELL_OVERHANG = 19
-LI_SPACE = 17
 RAIL_LABEL = 10
 
 
@@ -27,7 +16,7 @@ def frame(template, sites):
     cell = Cell(frame_name(sites))
     cell.paint("metal1", 0, -half, width, half)
     cell.paint("metal1", 0, template.height - half, width, template.height + half)
-    cell.paint("nwell", -NWELL_OVERHANG, template.row_line, width + NWELL_OVERHANG, template.height + NWELL_OVERHANG)
+    cell.paint("nwell", -template.nwell_overhang, template.row_line, width + template.nwell_overhang, template.height + template.nwell_overhang)
     return cell
 
 
@@ -64,22 +53,14 @@ def rails_and_bodies(cell, template, width, bodies=True):
         cell.label("VPB", "nwell", 0, template.row_line, width, template.height)
 
 
-def cut_column(low, high, end):
-    """Bottom and height of the tallest centred column of cuts in a diffusion span."""
+def cut_column(template, low, high, end):
+    """Bottom and count of the tallest centred column of cuts in a diffusion span."""
     room = high - low - 2 * end
-    count = 1 + max(0, (room - CUT) // LICON_PITCH)
-    if room < CUT:
+    count = 1 + max(0, (room - template.cut) // template.cut_pitch)
+    if room < template.cut:
         raise ValueError(f"diffusion of {high - low} units holds no contact")
-    height = CUT + (count - 1) * LICON_PITCH
+    height = template.cut + (count - 1) * template.cut_pitch
     return low + (high - low - height) // 2, count
-
-
-def row_cut(template, row):
-    """A gate contact cut near its row centre, moved half a unit towards the row line."""
-    low = row - CUT // 2 - 1
-    if row > template.row_line:
-        return low
-    return low + 1
 
 
 def column_nets(fingers):
@@ -111,9 +92,9 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
 
     pitch = template.gate_pitch
     margin = template.side_margin
-    contact_left = margin + LICON_DIFF_SIDE
-    gate_left = contact_left + CUT + LICON_GATE
-    diff_right = contact_left + pitch * columns + CUT + LICON_DIFF_SIDE
+    contact_left = margin + template.diff_contact_side
+    gate_left = contact_left + template.cut + template.gate_contact_gap
+    diff_right = contact_left + pitch * columns + template.cut + template.diff_contact_side
     sites = -(-(diff_right + margin) // template.site_width)
     width = sites * template.site_width
 
@@ -124,12 +105,12 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
     # Diffusion and gates, finger by finger
     n_low = template.n_band_low
     p_low = template.p_band_low
-    gate_top = p_low + max(finger.width for finger in p_fingers) + POLY_ENDCAP
+    gate_top = p_low + max(finger.width for finger in p_fingers) + template.poly_endcap
     for index, (n_finger, p_finger) in enumerate(zip(n_fingers, p_fingers)):
         x0 = gate_left + pitch * index
         x1 = x0 + template.channel_length
-        left = x0 - LICON_GATE - CUT - LICON_DIFF_SIDE
-        right = x1 + LICON_GATE + CUT + LICON_DIFF_SIDE
+        left = x0 - template.gate_contact_gap - template.cut - template.diff_contact_side
+        right = x1 + template.gate_contact_gap + template.cut + template.diff_contact_side
         for finger, low, band_high, fet, diff in (
             (n_finger, n_low, template.n_band_high, "scnfet", "ndiff"),
             (p_finger, p_low, template.p_band_high, "scpfet", "pdiff"),
@@ -138,35 +119,35 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
                 raise ValueError(f"{name}: finger {finger.device}.{finger.index} is wider than its band")
             cell.paint(diff, left, low, right, low + finger.width)
             cell.paint(fet, x0, low, x1, low + finger.width)
-        cell.paint("poly", x0, n_low - POLY_ENDCAP, x1, gate_top)
+        cell.paint("poly", x0, n_low - template.poly_endcap, x1, gate_top)
 
     # Diffusion contacts and their wiring
-    gate_cut = row_cut(template, template.n_contact_row)
-    gate_patch = (gate_cut - LI_LICON_END, gate_cut + CUT + LI_LICON_END)
-    bar_low = gate_patch[1] + LI_SPACE
+    gate_cut = template.gate_cut(template.n_contact_row)
+    gate_patch = (gate_cut - template.li_contact_end, gate_cut + template.cut + template.li_contact_end)
+    bar_low = gate_patch[1] + template.li_space
     output_columns = []
     gate_columns = []
     for column in range(columns + 1):
         x0 = contact_left + pitch * column
-        x1 = x0 + CUT
+        x1 = x0 + template.cut
         neighbours = [index for index in (column - 1, column) if 0 <= index < columns]
         n_height = min(n_fingers[index].width for index in neighbours)
         p_height = min(p_fingers[index].width for index in neighbours)
-        n_cut, n_count = cut_column(n_low, n_low + n_height, LICON_DIFF_END)
-        p_cut, p_count = cut_column(p_low, p_low + p_height, LICON_DIFF_END)
-        n_top = n_cut + CUT + (n_count - 1) * LICON_PITCH
-        p_top = p_cut + CUT + (p_count - 1) * LICON_PITCH
+        n_cut, n_count = cut_column(template, n_low, n_low + n_height, template.diff_contact_end)
+        p_cut, p_count = cut_column(template, p_low, p_low + p_height, template.diff_contact_end)
+        n_top = n_cut + template.cut + (n_count - 1) * template.cut_pitch
+        p_top = p_cut + template.cut + (p_count - 1) * template.cut_pitch
         cell.contact("ndc", x0, n_cut, rows=n_count)
         cell.contact("pdc", x0, p_cut, rows=p_count)
         n_net, p_net = n_nets[column], p_nets[column]
         if n_net == ground:
-            cell.paint("li", x0, template.rail_cut_low, x1, n_top + LI_LICON_END)
+            cell.paint("li", x0, template.rail_cut_low, x1, n_top + template.li_contact_end)
             rail_contact(cell, template, x0, top=False)
         if p_net == power:
-            cell.paint("li", x0, p_cut - LI_LICON_END, x1, template.height - template.rail_cut_low)
+            cell.paint("li", x0, p_cut - template.li_contact_end, x1, template.height - template.rail_cut_low)
             rail_contact(cell, template, x0, top=True)
         if n_net == output and p_net == output:
-            cell.paint("li", x0, n_cut - LI_LICON_END, x1, p_top + LI_LICON_END)
+            cell.paint("li", x0, n_cut - template.li_contact_end, x1, p_top + template.li_contact_end)
             output_columns.append(column)
         elif n_net == ground and p_net == power:
             gate_columns.append(column)
@@ -174,18 +155,18 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
             raise ValueError(f"{name}: column {column} joins {n_net} and {p_net}, which the simple path cannot draw")
 
     # Gate bar and input contact
-    bar = (gate_cut - POLY_LICON, gate_cut + CUT + POLY_LICON)
+    bar = (gate_cut - template.poly_contact_enclosure, gate_cut + template.cut + template.poly_contact_enclosure)
     cell.paint("poly", gate_left, bar[0], gate_left + pitch * (columns - 1) + template.channel_length, bar[1])
     column = gate_columns[(len(gate_columns) - 1) // 2]
     x0 = contact_left + pitch * column
     cell.contact("pc", x0, gate_cut)
-    cell.paint("li", x0, gate_patch[0], x0 + CUT, gate_patch[1])
-    cell.label(gate, "li", x0, gate_patch[0], x0 + CUT, gate_patch[1])
+    cell.paint("li", x0, gate_patch[0], x0 + template.cut, gate_patch[1])
+    cell.label(gate, "li", x0, gate_patch[0], x0 + template.cut, gate_patch[1])
 
     # Output bar over the drains
     first = contact_left + pitch * output_columns[0]
-    last = contact_left + pitch * output_columns[-1] + CUT
-    bar_high = row_cut(template, template.p_contact_row) + CUT
+    last = contact_left + pitch * output_columns[-1] + template.cut
+    bar_high = template.gate_cut(template.p_contact_row) + template.cut
     cell.paint("li", first, bar_low, last, bar_high)
     cell.label(output, "li", first, bar_low, last, bar_high)
     return cell
@@ -200,17 +181,17 @@ def tap(template, name):
     rails_and_bodies(cell, template, width, bodies=False)
 
     x0 = margin
-    x1 = x0 + CUT
+    x1 = x0 + template.cut
     cuts = 2
-    height = CUT + (cuts - 1) * LICON_PITCH + 2 * TAP_LICON_END
+    height = template.cut + (cuts - 1) * template.cut_pitch + 2 * template.tap_contact_end
     p_low = template.n_band_low
     n_high = template.height - template.n_band_low
     cell.paint("ptap", x0, p_low, x1, p_low + height)
-    cell.contact("ptapc", x0, p_low + TAP_LICON_END, rows=cuts)
-    cell.paint("li", x0, template.rail_cut_low, x1, p_low + height - TAP_LICON_END + LI_LICON_END)
+    cell.contact("ptapc", x0, p_low + template.tap_contact_end, rows=cuts)
+    cell.paint("li", x0, template.rail_cut_low, x1, p_low + height - template.tap_contact_end + template.li_contact_end)
     cell.paint("ntap", x0, n_high - height, x1, n_high)
-    cell.contact("ntapc", x0, n_high - height + TAP_LICON_END, rows=cuts)
-    cell.paint("li", x0, n_high - height + TAP_LICON_END - LI_LICON_END, x1, template.height - template.rail_cut_low)
+    cell.contact("ntapc", x0, n_high - height + template.tap_contact_end, rows=cuts)
+    cell.paint("li", x0, n_high - height + template.tap_contact_end - template.li_contact_end, x1, template.height - template.rail_cut_low)
     rail_contact(cell, template, x0, top=False)
     rail_contact(cell, template, x0, top=True)
     return cell

@@ -35,7 +35,27 @@ SCHEMA = {
         "magic": "map",
     },
     "taps": {"cell": "name", "pitch": "length"},
-    "implants": {"cut": "length", "psdm_to_poly_contact": "length"},
+    "rules": {
+        "cut": "length",
+        "cut_pitch": "length",
+        "diff_contact_end": "length",
+        "diff_contact_side": "length",
+        "gate_contact_gap": "length",
+        "li_contact_end": "length",
+        "li_space": "length",
+        "poly_contact_enclosure": "length",
+        "poly_space": "length",
+        "poly_endcap": "length",
+        "poly_contact_to_diff": "length",
+        "poly_contact_to_pdiff": "length",
+        "tap_contact_end": "length",
+        "nwell_overhang": "length",
+        "psdm_to_poly_contact": "length",
+        "psdm_enclosure": "length",
+        "implant_space": "length",
+        "lvtn_enclosure": "length",
+        "lvtn_space": "length",
+    },
 }
 
 
@@ -78,7 +98,24 @@ class Template:
     tap_cell: str
     tap_pitch: int
     cut: int
+    cut_pitch: int
+    diff_contact_end: int
+    diff_contact_side: int
+    gate_contact_gap: int
+    li_contact_end: int
+    li_space: int
+    poly_contact_enclosure: int
+    poly_space: int
+    poly_endcap: int
+    poly_contact_to_diff: int
+    poly_contact_to_pdiff: int
+    tap_contact_end: int
+    nwell_overhang: int
     psdm_to_poly_contact: int
+    psdm_enclosure: int
+    implant_space: int
+    lvtn_enclosure: int
+    lvtn_space: int
 
     @property
     def n_band(self):
@@ -92,10 +129,19 @@ class Template:
     def p_band(self):
         return self.p_band_high - self.p_band_low
 
+    def gate_cut(self, row):
+        """Bottom of a gate contact cut on a contact row.
+
+        A 0.17 um cut cannot be centred on a row at y = 1.53 or 2.21 um on the
+        0.01 um grid, so it is moved 0.005 um towards the row line.
+        """
+        low = row - self.cut // 2 - 1
+        return low if row > self.row_line else low + 1
+
     @property
-    def psdm_low_nm(self):
-        """Lower PSDM edge of a logic cell, in nm, on the 0.005 um grid."""
-        return 10 * self.p_contact_row + 5 * self.cut + 10 * self.psdm_to_poly_contact
+    def psdm_low(self):
+        """Lower PSDM edge of a logic cell, clear of the p gate contacts."""
+        return self.gate_cut(self.p_contact_row) + self.cut + self.psdm_to_poly_contact
 
     def band_for(self, model):
         """Diffusion band (low, high) in 0.01 um units for a kit device."""
@@ -217,6 +263,32 @@ def check_rows(template, source):
     for model in (template.pass_device, template.restoring_device, template.pull_up_device):
         if model not in template.magic_types:
             raise TemplateError(f"{source}: devices.magic has no type for {model}")
+    for problem in channel_problems(template):
+        raise TemplateError(f"{source}: {problem}")
+
+
+def channel_problems(template):
+    """Rule gaps of the gate channel, the p implant edge and the lvt band."""
+    n_cut = template.gate_cut(template.n_contact_row)
+    p_cut = template.gate_cut(template.p_contact_row)
+    gaps = [
+        ("n gate contact to n diffusion", n_cut - template.n_band_high, template.poly_contact_to_diff),
+        ("p gate contact to p diffusion", template.p_band_low - (p_cut + template.cut), template.poly_contact_to_pdiff),
+        (
+            "n gate contact to p gate contact",
+            p_cut - (n_cut + template.cut),
+            2 * template.poly_contact_enclosure + template.poly_space,
+        ),
+        ("PSDM edge to p diffusion", template.p_band_low - template.psdm_low, template.psdm_enclosure),
+        (
+            "LVTN of an lvt gate to the cell edge",
+            template.lvt_band_low - template.lvtn_enclosure,
+            -(-template.lvtn_space // 2),
+        ),
+    ]
+    return [
+        f"{what} is {gap / 100:.2f} um, under {least / 100:.2f} um" for what, gap, least in gaps if gap < least
+    ]
 
 
 def load(name="unfold15t", folder=TEMPLATES):
