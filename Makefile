@@ -1,7 +1,8 @@
 # unfold15t library
 
-PYTHON ?= python3
-UNFOLD ?= unfold-pass
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := INV_8 TAP
 BUILD := build
 
@@ -9,19 +10,28 @@ BUILD := build
 
 all: cells
 
-cells:
-	$(UNFOLD) build $(CELLS)
+# Set up the Python environment
+$(VENV)/bin/unfold-pass: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
 
+# Build every cell
+cells: $(VENV)/bin/unfold-pass
+	unfold-pass build $(CELLS)
+
+# Copy built views into their committed folders
 views:
 	mkdir -p lef
 	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/; done
 
 check: test signoff
 
-test:
+test: $(VENV)/bin/unfold-pass
 	$(PYTHON) -m pytest tests
 
-signoff:
+signoff: $(VENV)/bin/unfold-pass
 	signoff run signoff/unfold.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

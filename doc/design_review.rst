@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of unfold-pass was reviewed before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11) and of the cases from the second review of the plan (S1 to S5), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - Rail mcons centred on the cell edge cannot lie on the 0.01 um grid, and a flipped row's cuts merge with them or sit under ct.2's 0.19 um.
+     - high
+     - Rail cuts lie 0.10 to 0.27 um inside the edge, so a flipped neighbour's cuts are 0.20 um away. The li1 stub under each cut starts at the cut, not at the edge: stubs that reached the edge met a flipped neighbour's stubs offset in x and left li1 slivers (li.1 and li.c1 in signoff's ``abutment``).
+     - signoff ``abutment`` (``rows_5.1um`` passes for INV_8 and TAP in every flip); ``routed`` is a later part.
+   * - R2
+     - Magic regrows NSDM and PSDM around diffusion inside one cell only, so abutted rows leave implant gaps under nsdm.2 and psdm.2.
+     - high
+     - ``unfold_pass/implants.py`` adds full-width NSDM from the bottom edge to the row line and PSDM from 2.40 um to the top edge to Magic's GDS. TAP has its own pattern, which keeps 0.38 um from its neighbours' implants at the corners.
+     - signoff ``drc`` and ``abutment``; ``tests/test_implants.py`` on a two-site cell.
+   * - R3
+     - A transmission-gate column needs an n and a p gate contact stacked in the channel, 1.075 um in all.
+     - high
+     - The channel runs from 1.25 to 2.53 um with contact rows at 1.53 and 2.21 um. The rule table's loader refuses a table whose contact rows break licon.14, the p diffusion rule or the stack's poly spacing. The placer's charge for a clashing neighbour is a later part.
+     - ``tests/test_template.py`` (the stack by hand, and a case just past each gap); signoff ``drc`` on MUX2_4 is a later part.
+   * - R4
+     - Loading the combined models takes about 8 s, so full tables for every side state put 2-core CI over its limit.
+     - high
+     - Later part: the characteriser.
+     - ``todo:characteriser`` in ``signoff/pending``.
+   * - R5
+     - A modified GDI AND node passing its low through the p device stalls above the next inverter's threshold at ss, 1.60 V and -40 C.
+     - high
+     - Every degraded node is restored. Each logic cell has a levels bench, run at tt and ss and at the skewed corners, each at -40 C and 100 C. INV_8 has one, and the pass and GDI cells are a later part.
+     - signoff ``spec`` rows ``level_INV_8``, ``settle_INV_8`` and ``static_INV_8``; ``todo:central-cells``.
+   * - R6
+     - A label over the frame's shapes only leaves the cell's port unconnected, yet signoff's ``lvs`` flattens the layout, where the label lands on the frame's metal and passes.
+     - high
+     - The Magic driver refuses a build whose port node has no area in the cell's own ``.ext``. The fault that plants it is caught by the driver. The entry with ``fails = "lvs"`` is kept and listed with a ``tool:`` reason.
+     - signoff ``faults`` entries ``label_over_frame`` (caught) and ``label_over_frame_lvs`` (listed); ``tests/test_magic.py``.
+   * - R7
+     - Equal fingers on the 0.01 um grid have no answer for many widths.
+     - medium
+     - Fingers differ by at most 0.01 um and add up exactly. A width under 0.42 um is an error naming the device.
+     - ``tests/test_fold.py`` over every width from 0.42 to 8.00 um, with 2.41 um p, 1.15 um n and 0.41 um lvt.
+   * - R8
+     - A Wp / Wn of 2.18 gives tpLH / tpHL = 1.17 at tt into 160 fF, so equal edges need a larger ratio.
+     - medium
+     - INV_8 was sized on its schematic to 6 columns of 0.83 um n and 2.27 um p fingers, a ratio of 2.73 rather than the plan's 2.9, because the p fingers are held at the band's full width and 0.83 um n balanced best.
+     - signoff ``spec`` row ``skew_INV_8`` on the extracted netlist; the stretch row is printed at every corner.
+   * - R9
+     - Views written over their committed files make ``[[rebuilt]]`` compare a file with itself.
+     - medium
+     - The flow builds into ``build/`` and ``make views`` copies the LEF into ``lef/``.
+     - signoff ``rebuilt``.
+   * - R10
+     - The exact placer takes minutes for the whole study in plain Python.
+     - medium
+     - Later part: the placer and its study run in ``make study``.
+     - ``todo:placer``.
+   * - R11
+     - The first block cannot be routed with the central cells alone, and the locked rows are patterns that cover nothing if copied.
+     - high
+     - FILL1 and FILL4 come with the first block. ``signoff/pending`` names each failing item within the locked rows.
+     - signoff ``lock``; ``routed`` is a later part.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each one that held for the plan is listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Run that shows it, and what covers it now
+   * - S1
+     - PSDM from the row line covers the p gate contact cut, against licon.9's 0.11 um from a poly contact to PSDM. Magic's own DRC does not see the added implants.
+     - PSDM starts at 2.40 um, 0.11 um above the p gate cut (2.12 to 2.29 um) and 0.13 um below p diffusion.
+     - RUN_S1
+   * - S2
+     - A levels bench that steps the vectors in one order can miss the weak transition of a GDI stage.
+     - Every levels bench makes every single-input change in both directions from every settled vector.
+     - RUN_S2
+   * - S3
+     - Level restoring is simulated only where n and p devices move together.
+     - The sign-off configuration adds the corners ``sf_100C_1v60`` and ``fs_100C_1v60``, so every levels row also runs with skewed devices at 1.60 V, -40 C and 100 C.
+     - INV_8 meets every levels row there (signoff ``spec``). The pass and GDI cells are a later part.
+   * - S4
+     - LVTN of a full-height lvt finger in the n band comes within 0.24 um of the flipped row's, against lvtn.2's 0.38 um.
+     - lvt fingers start at y = 0.37 um, so LVTN stays 0.19 um inside the cell edge. The rule table's loader refuses a lower lvt band.
+     - RUN_S4
+   * - S5
+     - Switching energy counted from the supply alone misses the charge that pass inputs supply, held inputs too.
+     - Energy is integrated over the supply and every input source, less leakage, the load's C V squared and the switching pin's own charge.
+     - RUN_S5

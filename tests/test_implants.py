@@ -1,0 +1,107 @@
+# Implant step tests
+
+import gdstk
+import pytest
+
+from unfold_pass import template
+from unfold_pass.implants import BOUNDARY, NSDM, PSDM, ImplantError, add, logic_pattern, tap_pattern
+
+NAME = "TWO_SITE"
+WIDTH = 0.92
+HEIGHT = 5.10
+DIFF = (65, 20)
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return template.load()
+
+
+def write_gds(path, boundaries=1, name=NAME):
+    library = gdstk.Library()
+    cell = library.new_cell(name)
+    for _ in range(boundaries):
+        cell.add(gdstk.rectangle((0, 0), (WIDTH, HEIGHT), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+    cell.add(gdstk.rectangle((0.14, 0.30), (0.78, 1.25), layer=DIFF[0], datatype=DIFF[1]))
+    library.write_gds(str(path))
+    return path
+
+
+def shapes(path, layer):
+    """Bounding boxes in nm of one layer's shapes in the named cell."""
+    library = gdstk.read_gds(str(path))
+    cell = {cell.name: cell for cell in library.cells}[NAME]
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append(tuple(round(value * 1000) for value in (x0, y0, x1, y1)))
+    return sorted(boxes)
+
+
+def test_logic_implants(tmp_path, rules):
+    source = write_gds(tmp_path / "source.gds")
+    target = tmp_path / "out" / "final.gds"
+    add(source, target, NAME, rules)
+
+    # Read back
+    assert shapes(target, NSDM) == [(0, 0, 920, 2040)]
+    assert shapes(target, PSDM) == [(0, 2400, 920, 5100)]
+    assert shapes(target, BOUNDARY) == [(0, 0, 920, 5100)]
+    assert shapes(target, DIFF) == [(140, 300, 780, 1250)]
+
+
+def test_psdm_edge_by_hand(rules):
+    # p gate cut top plus licon.9's 0.11 um, in nm
+    cut_top = 10 * (rules.gate_cut(rules.p_contact_row) + rules.cut)
+    assert cut_top == 2120 + 170
+    assert cut_top + 110 == 2400
+    assert 10 * rules.psdm_low == 2400
+
+    # PSDM encloses p diffusion by 0.125 um
+    enclosure = 10 * rules.p_band_low - 2400
+    assert enclosure == 130
+    assert enclosure >= 125
+
+
+def test_tap_implants(tmp_path, rules):
+    source = write_gds(tmp_path / "source.gds")
+    target = tmp_path / "tap.gds"
+    add(source, target, NAME, rules, tap=True)
+
+    # Read back
+    assert shapes(target, PSDM) == [(0, 0, 920, 2020)]
+    assert shapes(target, NSDM) == [(0, 2420, 920, 5100)]
+    assert 2400 - 380 == 2020
+
+
+def test_tap_corner_spacing(rules):
+    width = 920
+    tap = dict(tap_pattern(rules, width))
+    neighbour = dict(logic_pattern(rules, width))
+
+    # Abutted cells meet at a corner, so the spacing is the vertical gap
+    assert tap[NSDM][1] - neighbour[NSDM][3] == 380
+    assert neighbour[PSDM][1] - tap[PSDM][3] == 380
+    assert 10 * rules.implant_space == 380
+
+
+@pytest.mark.parametrize("count", [0, 2], ids=["no_boundary", "two_boundaries"])
+def test_boundary_count(tmp_path, rules, count):
+    source = write_gds(tmp_path / "source.gds", boundaries=count)
+    with pytest.raises(ImplantError, match=f"{NAME} has {count} boundary shapes"):
+        add(source, tmp_path / "final.gds", NAME, rules)
+    assert not (tmp_path / "final.gds").exists()
+
+
+def test_missing_file(tmp_path, rules):
+    source = tmp_path / "absent.gds"
+    with pytest.raises(ImplantError) as caught:
+        add(source, tmp_path / "final.gds", NAME, rules)
+    assert str(source) in str(caught.value)
+
+
+def test_missing_cell(tmp_path, rules):
+    source = write_gds(tmp_path / "source.gds", name="OTHER")
+    with pytest.raises(ImplantError, match=f"has no cell {NAME}"):
+        add(source, tmp_path / "final.gds", NAME, rules)

@@ -1,0 +1,68 @@
+# unfold-pass
+
+unfold-pass generates the `unfold15t` library of SKY130 standard cells built from pass transistors and gate-diffusion-input stages. You give it a hand-written CDL schematic and a short recipe for each cell. It folds the devices, draws the cell on a 15-track template (5.10 um tall, 0.46 um site), writes Magic `.mag` text and drives Magic 8.3 in batch for DRC, extraction, LEF and GDS. The cells serve high-drive logic next to the I/O ring, so each one is sized for equal rise and fall delay rather than for area.
+
+## Commands
+
+You build the library and then run the tests and sign-off from the repository's root:
+
+```
+make
+make check
+```
+
+`make` creates a Python environment in `.venv`, installs the package and builds every cell into `build/`. `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
+
+The machine must have Magic, netgen, ngspice 45, KLayout and the sign-off command `signoff` on the PATH, and `PDK_ROOT` and `PDK` set to the sky130A kit. `.ci/run` checks this before it builds.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and does not contain. It reads `signoff/unfold.toml`, which includes the locked specification `signoff/unfold.limits.toml`, and judges DRC, abutment, LVS, extraction, LEF, originality, the benches and the planted faults. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The library is not released while that list holds a row.
+
+## Cells
+
+| Cell | Function | Sites | Status |
+|---|---|---|---|
+| INV_8 | Y = !A | 8 | drawn |
+| TAP | n tap to VPWR, p tap to VGND | 1 | drawn |
+| MUX2_4, XOR2_4, GDIAND2_4 | central pass and GDI cells | | listed in `signoff/pending` |
+| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | listed in `signoff/pending` |
+
+## Building one cell
+
+```
+unfold-pass build INV_8
+```
+
+The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, and writes:
+
+| File | Contents |
+|---|---|
+| `build/run/INV_8.written/` | the `.mag` text as the generator wrote it, with its frame |
+| `build/run/INV_8/` | Magic's run folder: script, log, `.ext` files, LVS netlist, netlist with parasitics and Magic's GDS |
+| `build/mag/INV_8.mag` | the cell as Magic saved it |
+| `build/lef/INV_8.lef` | the LEF abstract |
+| `build/gds/INV_8.gds` | the finished GDS with the template's implants, which sign-off judges |
+
+It prints the count of Magic's `drc(full)` check and stops with an error when Magic moves a label, when a port of the cell has no shapes of its own, or when Magic does not reach the end of its script. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
+
+`make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
+
+## Template
+
+Every number of the template is kept in `templates/unfold15t.toml`. The site is defined in `lef/unfold15t.tlef`.
+
+| Item | Value |
+|---|---|
+| Cell height | 5.10 um, 15 tracks of 0.34 um |
+| Rails | met1, 0.62 um wide, centred on the top and bottom edges |
+| Rail contacts | mcon from 0.10 to 0.27 um inside the edge, at the end of an li1 stub |
+| Row line | y = 2.04 um, where the nwell starts |
+| n band | y = 0.30 to 1.25 um (lvt fingers from 0.37 um) |
+| Gate contact rows | n at y = 1.53 um, p at y = 2.21 um |
+| p band | y = 2.53 to 4.80 um |
+| Implants | NSDM from the bottom edge to the row line, PSDM from 2.40 um to the top edge, added after Magic |
+
+## Tests
+
+`make test` runs pytest. The tests that drive Magic need it on the PATH and fail without it.
