@@ -24,7 +24,11 @@ let ratio = delay_rise/delay_fall
 
 * print the balance
 if length(ratio) > 0
+  let rise_ps = delay_rise*1e12
+  let fall_ps = delay_fall*1e12
   echo "ratio = $&ratio"
+  echo "tplh_ps = $&rise_ps"
+  echo "tphl_ps = $&fall_ps"
 else
   echo "Error: a delay measure of A to Y failed"
   quit 1

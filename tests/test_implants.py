@@ -4,7 +4,8 @@ import gdstk
 import pytest
 
 from unfold_pass import template
-from unfold_pass.implants import BOUNDARY, NSDM, PSDM, ImplantError, add, logic_pattern, tap_pattern
+from unfold_pass.implants import BOUNDARY, NSDM, PSDM, ImplantError, add, licon9_problems, logic_pattern, tap_pattern
+from unfold_pass.implants import shapes as pattern_shapes
 
 NAME = "TWO_SITE"
 WIDTH = 0.92
@@ -105,3 +106,44 @@ def test_missing_cell(tmp_path, rules):
     source = write_gds(tmp_path / "source.gds", name="OTHER")
     with pytest.raises(ImplantError, match=f"has no cell {NAME}"):
         add(source, tmp_path / "final.gds", NAME, rules)
+
+
+# licon.9 on the finished cell
+def poly_contact_cell(rules, bottom, left=0.18, width=WIDTH):
+    cell = gdstk.Cell(NAME)
+    cell.add(gdstk.rectangle((0, 0), (width, HEIGHT), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+    cell.add(gdstk.rectangle((left, bottom), (left + 0.17, bottom + 0.17), layer=66, datatype=44))
+    cell.add(gdstk.rectangle((left - 0.05, bottom - 0.08), (left + 0.22, bottom + 0.25), layer=66, datatype=20))
+    cell.add(*pattern_shapes(logic_pattern(rules, round(width * 1000))))
+    return cell
+
+
+def test_p_gate_contact_at_licon9_limit_passes(rules):
+    # Cut 2.12 to 2.29 um under PSDM from 2.40 um: 0.11 um, exactly the rule
+    assert licon9_problems(poly_contact_cell(rules, 2.12), rules, 920) == []
+
+
+def test_p_gate_contact_past_licon9_limit_fails(rules):
+    # Cut 0.01 um higher: 0.10 um from PSDM
+    problems = licon9_problems(poly_contact_cell(rules, 2.13), rules, 920)
+    assert len(problems) == 1 and "licon.9" in problems[0]
+
+
+def test_poly_contact_inside_psdm_fails(rules):
+    assert licon9_problems(poly_contact_cell(rules, 3.00), rules, 920)
+
+
+@pytest.mark.parametrize("left, count", [(0.11, 0), (0.10, 1)], ids=["at_limit", "past_limit"])
+def test_poly_contact_beside_tap_psdm(rules, left, count):
+    # A tap's PSDM reaches 2.02 um, so a poly contact at 1.90 um must keep 0.11 um from the side
+    assert len(licon9_problems(poly_contact_cell(rules, 1.90, left=left), rules, 920)) == count
+
+
+def test_add_refuses_licon9(tmp_path, rules):
+    library = gdstk.Library()
+    library.add(poly_contact_cell(rules, 2.20))
+    source = tmp_path / "magic.gds"
+    library.write_gds(str(source))
+    with pytest.raises(ImplantError, match="licon.9"):
+        add(source, tmp_path / "final.gds", NAME, rules)
+    assert not (tmp_path / "final.gds").exists()

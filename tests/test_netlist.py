@@ -129,3 +129,21 @@ def test_recipe_checked_against_cell(rules, case, phrase):
     recipe = read_recipe(CASES / f"{case}.toml")
     with pytest.raises(NetlistError, match=phrase):
         check_recipe(recipe, cell)
+
+
+def test_flavours_match_the_recipe(rules):
+    cell = read_cell(CASES / "flavours.cdl", "PASS_GATE", rules)
+    check_recipe(read_recipe(CASES / "flavours_good.toml"), cell, rules)
+
+
+@pytest.mark.parametrize(
+    "case, phrase",
+    [
+        ("flavours_lvt_restoring", "XMN1 is a restoring device, so it must be sky130_fd_pr__nfet_01v8"),
+        ("flavours_standard_pass", "XMN2 is a pass device, so it must be sky130_fd_pr__nfet_01v8_lvt"),
+    ],
+)
+def test_flavour_against_recipe_fails(rules, case, phrase):
+    cell = read_cell(CASES / "flavours.cdl", "PASS_GATE", rules)
+    with pytest.raises(NetlistError, match=phrase):
+        check_recipe(read_recipe(CASES / f"{case}.toml"), cell, rules)

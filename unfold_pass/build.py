@@ -51,7 +51,7 @@ def draw(name, template, cells):
             raise BuildError(f"{name}: a tap holds no devices")
         return layout.tap(template, name), [(port, "bidirectional", SUPPLIES[port]) for port in subckt.ports]
     recipe = netlist.read_recipe(recipe_path)
-    netlist.check_recipe(recipe, subckt)
+    netlist.check_recipe(recipe, subckt, template)
 
     # Fold and pair n and p fingers by column
     n_fingers, p_fingers = [], []

@@ -7,6 +7,8 @@ import gdstk
 NSDM = (93, 44)
 PSDM = (94, 20)
 BOUNDARY = (235, 4)
+LICON = (66, 44)
+POLY = (66, 20)
 
 
 class ImplantError(Exception):
@@ -50,8 +52,12 @@ def add(source, target, name, template, tap=False):
     top = cells[name]
     width = width_nm(top)
     pattern = tap_pattern(template, width) if tap else logic_pattern(template, width)
-    for (layer, datatype), (x0, y0, x1, y1) in pattern:
-        top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
+    top.add(*shapes(pattern))
+
+    # Check licon.9, which the kit's decks do not code
+    problems = licon9_problems(top, template, width)
+    if problems:
+        raise ImplantError(f"{name}: " + "; ".join(problems))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(target))
     return pattern
@@ -64,3 +70,31 @@ def width_nm(cell):
         raise ImplantError(f"{cell.name} has {len(boxes)} boundary shapes, not one")
     (x0, _), (x1, _) = boxes[0].bounding_box()
     return round((x1 - x0) * 1000)
+
+
+def shapes(pattern, offset=0):
+    return [
+        gdstk.rectangle(((x0 + offset) / 1000, y0 / 1000), ((x1 + offset) / 1000, y1 / 1000), layer=layer, datatype=datatype)
+        for (layer, datatype), (x0, y0, x1, y1) in pattern
+    ]
+
+
+def licon9_problems(cell, template, width):
+    """Poly contacts nearer to PSDM than licon.9 allows, alone and with a tap on either side."""
+    flat = cell.copy(f"{cell.name}_flat").flatten()
+    licon = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == LICON]
+    poly = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == POLY]
+    psdm = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == PSDM]
+    tap_width = 10 * template.site_width
+    tap = tap_pattern(template, tap_width)
+    psdm += [shape for shape in shapes(tap, -tap_width) + shapes(tap, width) if (shape.layer, shape.datatype) == PSDM]
+
+    # Grow each poly contact by just under the spacing, rounded like a spacing rule
+    limit = template.psdm_to_poly_contact / 100
+    problems = []
+    for contact in gdstk.boolean(licon, poly, "and"):
+        grown = gdstk.offset(contact, limit - 0.0005, join="round")
+        if gdstk.boolean(grown, psdm, "and"):
+            (x0, y0), (x1, y1) = contact.bounding_box()
+            problems.append(f"poly contact at ({x0:.3f}, {y0:.3f}) lies within {limit:.2f} um of PSDM (licon.9)")
+    return problems

@@ -283,8 +283,9 @@ def read_recipe(path):
     )
 
 
-def check_recipe(recipe, subckt):
+def check_recipe(recipe, subckt, template=None):
     source = recipe.source
+    template = template or template_module.load()
 
     # Match pins to ports
     for pin in recipe.pins:
@@ -309,3 +310,12 @@ def check_recipe(recipe, subckt):
     for name in recipe.restoring:
         if name not in names:
             raise NetlistError(f"{source}: restoring names {name}, not a device of {subckt.name}")
+
+    # Keep pass and restoring n devices on their own flavours
+    for device in subckt.devices:
+        if device.model == template.pull_up_device:
+            continue
+        wanted = template.restoring_device if device.name in recipe.restoring else template.pass_device
+        if device.model != wanted:
+            kind = "restoring" if device.name in recipe.restoring else "pass"
+            raise NetlistError(f"{source}: {device.name} is a {kind} device, so it must be {wanted}, not {device.model}")
