@@ -1,6 +1,7 @@
 # unfold15t library
 
 VENV := .venv
+PYTHON3 := $(shell command -v python3.11 || command -v python3)
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := INV_8 TAP
@@ -12,7 +13,7 @@ all: cells
 
 # Set up the Python environment
 $(VENV)/bin/unfold-pass: pyproject.toml
-	python3 -m venv $(VENV)
+	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@

@@ -87,20 +87,20 @@ These cases were found by reading the plan and the specification. Each one that 
    * - S1
      - PSDM from the row line covers the p gate contact cut, against licon.9's 0.11 um from a poly contact to PSDM. Magic's own DRC does not see the added implants.
      - PSDM starts at 2.40 um, 0.11 um above the p gate cut (2.12 to 2.29 um) and 0.13 um below p diffusion.
-     - RUN_S1
+     - Held. A copy of the generator gave INV_8 a second gate contact on the p row and started PSDM at the row line. Magic and KLayout (``signoff run --only drc``) both reported nothing, because the kit's KLayout deck does not code licon.9. With PSDM from 2.40 um the cell is clean too. The implant step now refuses a finished cell whose poly contacts lie within 0.11 um of PSDM, alone or beside a tap (``tests/test_implants.py``).
    * - S2
      - A levels bench that steps the vectors in one order can miss the weak transition of a GDI stage.
      - Every levels bench makes every single-input change in both directions from every settled vector.
-     - RUN_S2
+     - Held, with other figures. A GDI AND stage on the schematic (lvt n 1.0 um, p 2.0 um, bulks on the rails, two inverters, 80 fF) at ss, 1.60 V and -40 C in ngspice 45: after A fell with B high, the GDI node drifted through the inverter's 0.74 V threshold 45 ns after the edge and the output settled after 68 ns. After B fell with A high it settled after 0.76 ns. INV_8's bench makes both changes of its one input. The other cells are a later part (``todo:levels-benches``).
    * - S3
      - Level restoring is simulated only where n and p devices move together.
      - The sign-off configuration adds the corners ``sf_100C_1v60`` and ``fs_100C_1v60``, so every levels row also runs with skewed devices at 1.60 V, -40 C and 100 C.
-     - INV_8 meets every levels row there (signoff ``spec``). The pass and GDI cells are a later part.
+     - Held for the plan, whose corners move both devices together. INV_8 meets every levels row at the skewed corners (signoff ``spec``: worst settle time 0.31 ns at sf and -40 C, worst static current 0.24 uA at fs and 100 C). The pass and GDI cells are a later part.
    * - S4
      - LVTN of a full-height lvt finger in the n band comes within 0.24 um of the flipped row's, against lvtn.2's 0.38 um.
      - lvt fingers start at y = 0.37 um, so LVTN stays 0.19 um inside the cell edge. The rule table's loader refuses a lower lvt band.
-     - RUN_S4
+     - Held. A copy of the generator drew INV_8's n fingers as ``nfet_01v8_lvt``. With the fingers from y = 0.30 um, signoff's ``abutment`` reported lvtn.2 where the cell meets its flipped copy. From y = 0.37 um it reported no violation. No lvt cell is drawn yet (``todo:lvt-band``).
    * - S5
      - Switching energy counted from the supply alone misses the charge that pass inputs supply, held inputs too.
      - Energy is integrated over the supply and every input source, less leakage, the load's C V squared and the switching pin's own charge.
-     - RUN_S5
+     - Held. A transmission-gate 2:1 mux on the schematic at tt, 25 C and 1.8 V, with A0 low, A1 high and S rising: the supply gave 263.0 fJ, A1 23.0 fJ and S 5.0 fJ, so a count of the supply alone misses 9.6% of the 291.1 fJ. The characteriser is a later part (``todo:energy``).

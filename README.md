@@ -44,7 +44,7 @@ The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, and wri
 | `build/lef/INV_8.lef` | the LEF abstract |
 | `build/gds/INV_8.gds` | the finished GDS with the template's implants, which sign-off judges |
 
-It prints the count of Magic's `drc(full)` check and stops with an error when Magic moves a label, when a port of the cell has no shapes of its own, or when Magic does not reach the end of its script. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
+It prints the count of Magic's `drc(full)` check, keeps it in `build/run/INV_8/drc_full.txt`, and stops with an error when Magic moves a label, when a port of the cell has no shapes of its own, or when Magic does not reach the end of its script. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
 
 `make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
 
