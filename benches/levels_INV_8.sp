@@ -22,12 +22,23 @@ let high_band = supply*9/10
 
 * measure the rising step
 meas tran input_rise when v(a)=$&half rise=1 from=1n to=21n > /dev/null
-meas tran output_low when v(y)=$&low_band fall=last from=1n to=21n > /dev/null
 meas tran output_end_low find v(y) at=21n > /dev/null
 meas tran current_rising avg i(vsupply) from=20n to=21n > /dev/null
 let level_rising = 100*abs(output_end_low)/supply
-let settle_rising = (output_low - input_rise)*1e9
 let static_rising = -current_rising*1e6
+
+* An output that ends outside its band never settled within the step, and one
+* that never left its band settled at once.
+if level_rising < 10
+  meas tran output_low when v(y)=$&low_band fall=last from=1n to=21n > /dev/null
+  if length(output_low) > 0
+    let settle_rising = (output_low - input_rise)*1e9
+  else
+    let settle_rising = 0
+  end
+else
+  let settle_rising = (21n - input_rise)*1e9
+end
 
 * print the rising step
 if length(level_rising) > 0 & length(settle_rising) > 0 & length(static_rising) > 0
@@ -41,12 +52,22 @@ end
 
 * measure the falling step
 meas tran input_fall when v(a)=$&half fall=1 from=21n to=41n > /dev/null
-meas tran output_high when v(y)=$&high_band rise=last from=21n to=41n > /dev/null
 meas tran output_end_high find v(y) at=41n > /dev/null
 meas tran current_falling avg i(vsupply) from=40n to=41n > /dev/null
 let level_falling = 100*abs(supply - output_end_high)/supply
-let settle_falling = (output_high - input_fall)*1e9
 let static_falling = -current_falling*1e6
+
+* settle as for the rising step
+if level_falling < 10
+  meas tran output_high when v(y)=$&high_band rise=last from=21n to=41n > /dev/null
+  if length(output_high) > 0
+    let settle_falling = (output_high - input_fall)*1e9
+  else
+    let settle_falling = 0
+  end
+else
+  let settle_falling = (41n - input_fall)*1e9
+end
 
 * print the falling step
 if length(level_falling) > 0 & length(settle_falling) > 0 & length(static_falling) > 0

@@ -26,9 +26,16 @@ let ratio = delay_rise/delay_fall
 if length(ratio) > 0
   let rise_ps = delay_rise*1e12
   let fall_ps = delay_fall*1e12
-  echo "ratio = $&ratio"
-  echo "tplh_ps = $&rise_ps"
-  echo "tphl_ps = $&fall_ps"
+
+  * A negative delay means the output moved with the input, not against it
+  if rise_ps > 0 & fall_ps > 0
+    echo "ratio = $&ratio"
+    echo "tplh_ps = $&rise_ps"
+    echo "tphl_ps = $&fall_ps"
+  else
+    echo "Error: Y does not invert A"
+    quit 1
+  end
 else
   echo "Error: a delay measure of A to Y failed"
   quit 1

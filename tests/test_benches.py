@@ -125,14 +125,7 @@ def test_levels_ideal(tmp_path):
     "cell, level_pct",
     [
         ("high_91", 9),
-        pytest.param(
-            "high_89", 11,
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="the levels bench cannot report a level past 10%, because the output"
-                " then never reaches the 10% settle band and the bench stops with an error",
-            ),
-        ),
+        ("high_89", 11),
     ],
     ids=["high_91", "high_89"],
 )
@@ -142,6 +135,10 @@ def test_levels_high_level(tmp_path, cell, level_pct):
     rising, falling = figures["level_pct"]
     assert rising < 0.1
     assert falling == pytest.approx(level_pct, abs=0.05)
+
+    # An output outside its band never settles within the 20 ns step
+    settled = figures["settle_ns"][1]
+    assert (settled < 1) if level_pct < 10 else (settled > 19)
 
 
 # Static current of a leaky cell
@@ -154,9 +151,35 @@ def test_levels_static(tmp_path):
     assert figures["static_ua"] == [pytest.approx(microamps, rel=0.01)] * 2
 
 
-# Stuck output must fail both benches
-@pytest.mark.parametrize("bench", ["skew_INV_8", "levels_INV_8"])
-def test_stuck_output_fails(tmp_path, bench):
-    result, figures = run_bench(tmp_path, bench, CASES / "stuck_INV_8.cdl")
+# Stuck output fails the skew bench
+def test_stuck_output_fails_skew(tmp_path):
+    result, figures = run_bench(tmp_path, "skew_INV_8", CASES / "stuck_INV_8.cdl")
     assert result.returncode != 0
     assert re.search(r"^Error: ", result.stdout, re.MULTILINE)
+    assert "ratio" not in figures
+
+
+# Stuck output fails the levels rows
+def test_stuck_output_fails_levels(tmp_path):
+    result, figures = run_bench(tmp_path, "levels_INV_8", CASES / "stuck_INV_8.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # The low output is right after A rises, and wrong by the whole supply after A falls
+    assert figures["level_pct"] == [pytest.approx(0, abs=0.01), pytest.approx(100, abs=0.01)]
+    assert figures["settle_ns"][1] > 19
+
+
+# Missing cell fails both benches
+@pytest.mark.parametrize("bench", ["skew_INV_8", "levels_INV_8"])
+def test_missing_cell_fails(tmp_path, bench):
+    result, figures = run_bench(tmp_path, bench, CASES / "absent_INV_8.cdl")
+    assert result.returncode != 0
+    assert not figures
+
+
+# Wrong sense fails the skew bench
+def test_buffer_fails_skew(tmp_path):
+    result, figures = run_bench(tmp_path, "skew_INV_8", CASES / "buffer_INV_8.cdl")
+    assert result.returncode != 0
+    assert "Error: Y does not invert A" in result.stdout
+    assert "ratio" not in figures
