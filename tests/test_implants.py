@@ -70,21 +70,27 @@ def test_tap_implants(tmp_path, rules):
     target = tmp_path / "tap.gds"
     add(source, target, NAME, rules, tap=True)
 
-    # Read back
-    assert shapes(target, PSDM) == [(0, 0, 920, 2020)]
-    assert shapes(target, NSDM) == [(0, 2420, 920, 5100)]
-    assert 2400 - 380 == 2020
+    # Read back: strips of one implant width at both edges, tap implants between
+    assert sorted(shapes(target, NSDM)) == [(0, 0, 920, 380), (0, 2420, 920, 4720)]
+    assert sorted(shapes(target, PSDM)) == [(0, 380, 920, 2020), (0, 4720, 920, 5100)]
+    assert 2400 - 380 == 2020 and 5100 - 380 == 4720
 
 
 def test_tap_corner_spacing(rules):
     width = 920
-    tap = dict(tap_pattern(rules, width))
+    tap = tap_pattern(rules, width)
     neighbour = dict(logic_pattern(rules, width))
+    (bottom_strip, lower_psdm, inner_nsdm, top_strip) = tap
 
     # Abutted cells meet at a corner, so the spacing is the vertical gap
-    assert tap[NSDM][1] - neighbour[NSDM][3] == 380
-    assert neighbour[PSDM][1] - tap[PSDM][3] == 380
+    assert inner_nsdm[1][1] - neighbour[NSDM][3] == 380
+    assert neighbour[PSDM][1] - lower_psdm[1][3] == 380
     assert 10 * rules.implant_space == 380
+
+    # Edge strips carry the neighbours' implant of that edge
+    assert bottom_strip[0] == NSDM and bottom_strip[1][1] == neighbour[NSDM][1] == 0
+    assert top_strip[0] == PSDM and top_strip[1][3] == neighbour[PSDM][3] == 5100
+    assert bottom_strip[1][3] - bottom_strip[1][1] == 10 * rules.implant_width
 
 
 @pytest.mark.parametrize("count", [0, 2], ids=["no_boundary", "two_boundaries"])

@@ -26,17 +26,21 @@ def logic_pattern(template, width):
 
 
 def tap_pattern(template, width):
-    """PSDM around the p tap and NSDM around the n tap.
+    """PSDM around the p tap and NSDM around the n tap, with strips of the logic implants at the edges.
 
-    Both stop one implant spacing short of the logic pattern's edges, because a
-    neighbour's NSDM and PSDM would otherwise meet the tap's at a corner.
+    The strips join a neighbour's implants to those of the flipped row beyond the
+    edge, which would otherwise meet at the tap's corner only. The tap's own
+    implants stop one spacing short of the logic pattern's other edges.
     """
     row = 10 * template.row_line
     top = 10 * template.height
     space = 10 * template.implant_space
+    strip = 10 * template.implant_width
     return [
-        (PSDM, (0, 0, width, 10 * template.psdm_low - space)),
-        (NSDM, (0, row + space, width, top)),
+        (NSDM, (0, 0, width, strip)),
+        (PSDM, (0, strip, width, 10 * template.psdm_low - space)),
+        (NSDM, (0, row + space, width, top - strip)),
+        (PSDM, (0, top - strip, width, top)),
     ]
 
 

@@ -90,6 +90,15 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
         raise ValueError(f"{name}: the simple path draws one output net, not {sorted(outputs)}")
     output = outputs.pop()
 
+    # A step in shared diffusion lies within 0.31 um of two gates, where poly.7 wants 0.25 um from each
+    for row in (n_fingers, p_fingers):
+        for left, right in zip(row, row[1:]):
+            if left.width != right.width:
+                raise ValueError(
+                    f"{name}: fingers {left.device}.{left.index} and {right.device}.{right.index} differ in width "
+                    "and cannot share diffusion without breaking poly.7"
+                )
+
     pitch = template.gate_pitch
     margin = template.side_margin
     contact_left = margin + template.diff_contact_side
@@ -154,22 +163,72 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
         else:
             raise ValueError(f"{name}: column {column} joins {n_net} and {p_net}, which the simple path cannot draw")
 
-    # Gate bar and input contact
-    bar = (gate_cut - template.poly_contact_enclosure, gate_cut + template.cut + template.poly_contact_enclosure)
-    cell.paint("poly", gate_left, bar[0], gate_left + pitch * (columns - 1) + template.channel_length, bar[1])
-    column = gate_columns[(len(gate_columns) - 1) // 2]
+    # Gate bar and input contact, on an inner source column where there is one
+    inside = [column for column in gate_columns if 0 < column < columns] or gate_columns
+    column = inside[(len(inside) - 1) // 2]
     x0 = contact_left + pitch * column
+    gate_right = gate_left + pitch * (columns - 1) + template.channel_length
+    bar = (gate_cut - template.poly_contact_enclosure, gate_cut + template.cut + template.poly_contact_enclosure)
+    cell.paint("poly", gate_left, bar[0], gate_right, bar[1])
+
+    # An end column's contact moves in so that its NPC keeps half of npc.2 from the side,
+    # and its poly pad takes licon.8a's end in y and reaches the nearest gate
+    if column in (0, columns):
+        room = template.npc_enclosure + -(-template.npc_space // 2)
+        x0 = max(x0, room) if column == 0 else min(x0, width - room - template.cut)
+        pad_left = x0 - template.poly_contact_enclosure
+        pad_right = x0 + template.cut + template.poly_contact_enclosure
+        if column == 0:
+            pad_right = max(pad_right, gate_left)
+        else:
+            pad_left = min(pad_left, gate_right)
+        cell.paint(
+            "poly",
+            pad_left,
+            gate_cut - template.poly_contact_end,
+            pad_right,
+            gate_cut + template.cut + template.poly_contact_end,
+        )
     cell.contact("pc", x0, gate_cut)
-    cell.paint("li", x0, gate_patch[0], x0 + template.cut, gate_patch[1])
-    cell.label(gate, "li", x0, gate_patch[0], x0 + template.cut, gate_patch[1])
+    track = nearest_track(template, x0 + template.cut // 2)
+    patch = cover((x0, gate_patch[0], x0 + template.cut, gate_patch[1]), landing(template, track, template.n_contact_row))
+    cell.paint("li", *patch)
+    cell.label(gate, "li", *patch)
 
     # Output bar over the drains
     first = contact_left + pitch * output_columns[0]
     last = contact_left + pitch * output_columns[-1] + template.cut
     bar_high = template.gate_cut(template.p_contact_row) + template.cut
-    cell.paint("li", first, bar_low, last, bar_high)
-    cell.label(output, "li", first, bar_low, last, bar_high)
+    track = next(track for track in tracks(template, width) if first <= landing(template, track, 0)[0])
+    patch = cover((first, bar_low, last, bar_high), landing(template, track, template.p_contact_row))
+    cell.paint("li", *patch)
+    cell.label(output, "li", *patch)
     return cell
+
+
+def tracks(template, width):
+    """x of every li1 track inside a cell."""
+    return list(range(template.track_x_origin, width, template.track_x_pitch))
+
+
+def nearest_track(template, x):
+    steps = round((x - template.track_x_origin) / template.track_x_pitch)
+    return template.track_x_origin + steps * template.track_x_pitch
+
+
+def landing(template, x, y):
+    """Room for an mcon centred on a track crossing, widened to the 0.01 um grid."""
+    half = template.cut // 2
+    return (x - half - 1, y - half - 1, x + half + 1, y + half + 1)
+
+
+def cover(*boxes):
+    return (
+        min(box[0] for box in boxes),
+        min(box[1] for box in boxes),
+        max(box[2] for box in boxes),
+        max(box[3] for box in boxes),
+    )
 
 
 def tap(template, name):
@@ -184,8 +243,8 @@ def tap(template, name):
     x1 = x0 + template.cut
     cuts = 2
     height = template.cut + (cuts - 1) * template.cut_pitch + 2 * template.tap_contact_end
-    p_low = template.n_band_low
-    n_high = template.height - template.n_band_low
+    p_low = template.implant_width + template.psdm_enclosure
+    n_high = template.height - template.implant_width - template.nsdm_enclosure
     cell.paint("ptap", x0, p_low, x1, p_low + height)
     cell.contact("ptapc", x0, p_low + template.tap_contact_end, rows=cuts)
     cell.paint("li", x0, template.rail_cut_low, x1, p_low + height - template.tap_contact_end + template.li_contact_end)

@@ -44,6 +44,7 @@ SCHEMA = {
         "li_contact_end": "length",
         "li_space": "length",
         "poly_contact_enclosure": "length",
+        "poly_contact_end": "length",
         "poly_space": "length",
         "poly_endcap": "length",
         "poly_contact_to_diff": "length",
@@ -52,9 +53,13 @@ SCHEMA = {
         "nwell_overhang": "length",
         "psdm_to_poly_contact": "length",
         "psdm_enclosure": "length",
+        "nsdm_enclosure": "length",
+        "implant_width": "length",
         "implant_space": "length",
         "lvtn_enclosure": "length",
         "lvtn_space": "length",
+        "npc_enclosure": "length",
+        "npc_space": "length",
     },
 }
 
@@ -105,6 +110,7 @@ class Template:
     li_contact_end: int
     li_space: int
     poly_contact_enclosure: int
+    poly_contact_end: int
     poly_space: int
     poly_endcap: int
     poly_contact_to_diff: int
@@ -113,9 +119,13 @@ class Template:
     nwell_overhang: int
     psdm_to_poly_contact: int
     psdm_enclosure: int
+    nsdm_enclosure: int
+    implant_width: int
     implant_space: int
     lvtn_enclosure: int
     lvtn_space: int
+    npc_enclosure: int
+    npc_space: int
 
     @property
     def n_band(self):

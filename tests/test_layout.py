@@ -1,0 +1,97 @@
+# Inverter and tap layout tests
+
+import pytest
+
+from unfold_pass import build, layout, template
+from unfold_pass.fold import Finger
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return template.load()
+
+
+@pytest.fixture(scope="module")
+def inverter(rules):
+    cell, _ = build.draw("INV_8", rules, "cells")
+    return cell
+
+
+def finger(index, drain, source, gate="A", model="sky130_fd_pr__nfet_01v8", width=83):
+    return Finger("XMN1", index, width, model, drain, gate, source, "VNB")
+
+
+def test_inverter_width_in_sites(rules, inverter):
+    # 0.14 + 0.04 + 6 x 0.46 + 0.17 + 0.04 + 0.14 = 3.29 um, so 8 sites of 0.46 um
+    assert inverter.properties["FIXED_BBOX"] == "0 0 368 510"
+
+
+def test_tap_is_one_site(rules):
+    cell = layout.tap(rules, "TAP")
+    assert cell.properties["FIXED_BBOX"] == f"0 0 {rules.site_width} {rules.height}"
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_signal_pin_takes_an_mcon_on_a_track_crossing(rules, inverter, pin):
+    (label,) = [label for label in inverter.labels if label.text == pin]
+    x0, y0, x1, y1 = label.rect
+    width = int(inverter.properties["FIXED_BBOX"].split()[2])
+    landings = [
+        layout.landing(rules, x, y)
+        for x in layout.tracks(rules, width)
+        for y in range(rules.track_y_origin, rules.height, rules.track_y_pitch)
+    ]
+    inside = [box for box in landings if x0 <= box[0] and y0 <= box[1] and box[2] <= x1 and box[3] <= y1]
+    assert inside, f"{pin} holds no mcon landing"
+    print(f"{pin}: {len(inside)} landings, first at {inside[0]}")
+
+    # Keep the landing off the cell's sides
+    assert all(box[0] >= rules.side_margin and box[2] <= width - rules.side_margin for box in inside)
+
+
+def test_landing_covers_a_centred_cut(rules):
+    # A cut of 0.17 um centred on x = 1.15 um spans 1.065 to 1.235 um
+    assert layout.landing(rules, 115, 153) == (106, 144, 124, 162)
+
+
+def test_fingers_must_share_diffusion():
+    fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y"), finger(2, "VGND", "Y")]
+    with pytest.raises(ValueError, match="share no diffusion"):
+        layout.column_nets(fingers)
+
+
+def test_alternating_fingers_share_diffusion():
+    fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y"), finger(2, "Y", "VGND")]
+    assert layout.column_nets(fingers) == ["VGND", "Y", "VGND", "Y"]
+
+
+def test_simple_path_refuses_two_gates(rules):
+    n_fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y", gate="B")]
+    p_fingers = [
+        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
+        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
+    ]
+    with pytest.raises(ValueError, match="one shared gate"):
+        layout.inverter(rules, "TWO_GATES", n_fingers, p_fingers, "VGND", "VPWR")
+
+
+def unequal(rules):
+    # 1.15 um of n folds into 0.58 and 0.57 um, and 3.33 um of p into 1.67 and 1.66 um
+    n_fingers = [finger(0, "Y", "VGND", width=58), finger(1, "VGND", "Y", width=57)]
+    p_fingers = [
+        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=167),
+        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=166),
+    ]
+    return layout.inverter(rules, "UNEQUAL", n_fingers, p_fingers, "VGND", "VPWR")
+
+
+def test_unequal_fingers_refused(rules):
+    with pytest.raises(ValueError, match="differ in width"):
+        unequal(rules)
+
+
+@pytest.mark.xfail(strict=True, reason="fingers that differ by 0.01 um need a diffusion break, which the simple path does not draw")
+def test_unequal_fingers_drawn(rules):
+    cell = unequal(rules)
+    gates = sorted((rect.x0, rect.y1 - rect.y0) for rect in cell.rects if rect.layer == "scnmos")
+    assert [height for _, height in gates] == [58, 57]
