@@ -23,7 +23,7 @@ First review
    * - R2
      - Magic regrows NSDM and PSDM around diffusion inside one cell only, so abutted rows leave implant gaps under nsdm.2 and psdm.2.
      - high
-     - ``unfold_pass/implants.py`` adds full-width NSDM from the bottom edge to the row line and PSDM from 2.40 um to the top edge to Magic's GDS. TAP has its own pattern, which keeps 0.38 um from its neighbours' implants at the corners.
+     - ``unfold_pass/implants.py`` adds full-width NSDM from the bottom edge to the row line and PSDM from 2.40 um to the top edge to Magic's GDS. TAP has its own pattern (B2 below).
      - signoff ``drc`` and ``abutment``; ``tests/test_implants.py`` on a two-site cell.
    * - R3
      - A transmission-gate column needs an n and a p gate contact stacked in the channel, 1.075 um in all.
@@ -70,6 +70,36 @@ First review
      - high
      - FILL1 and FILL4 come with the first block. ``signoff/pending`` names each failing item within the locked rows.
      - signoff ``lock``; ``routed`` is a later part.
+
+Found while building
+--------------------
+
+These cases came up while the first cells were drawn and judged by signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - Rail li1 stubs that reach the cell edge meet a flipped neighbour's stubs offset in x, which leaves li1 slivers (li.1, li.c1).
+     - Stubs start at the rail cut, 0.10 um inside the edge.
+     - signoff ``abutment``.
+   * - B2
+     - A tap whose lower region is PSDM lets a neighbour's NSDM meet the NSDM of the flipped row below at the tap's corner only (nsdm.1, nsdm.2), and likewise PSDM at the top. A cell four sites wide showed it in signoff's ``abutment``.
+     - The tap's pattern keeps a strip of NSDM along its bottom edge and of PSDM along its top edge, each one implant width (0.38 um) tall. Its taps sit 0.13 um inside the strips.
+     - signoff ``abutment``; ``tests/test_implants.py``.
+   * - B3
+     - A gate contact on an end column lies near the cell side, so its NPC comes within 0.27 um of a flipped neighbour's (npc.2), and a poly pad short of the first gate leaves poly notches (poly.2).
+     - The contact prefers an inner source column. On an end column it moves in until its NPC keeps 0.14 um from the side, and its pad reaches the gate.
+     - signoff ``drc`` and ``abutment`` on a two-column inverter, run from a scratch configuration.
+   * - B4
+     - Fingers that differ by 0.01 um (R7) cannot share diffusion. A step between two gates 0.31 um apart lies within poly.7's 0.25 um of one of them.
+     - The single-stage path refuses such fingers. The placer must put a diffusion break between them.
+     - ``tests/test_layout.py`` (the refusal, and the drawing as a listed miss); ``miss:unequal-fingers``.
 
 Second review
 -------------

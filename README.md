@@ -62,6 +62,7 @@ Every number of the template is kept in `templates/unfold15t.toml`. The site is 
 | Gate contact rows | n at y = 1.53 um, p at y = 2.21 um |
 | p band | y = 2.53 to 4.80 um |
 | Implants | NSDM from the bottom edge to the row line, PSDM from 2.40 um to the top edge, added after Magic |
+| Tap implants | NSDM strip 0 to 0.38 um, PSDM 0.38 to 2.02 um, NSDM 2.42 to 4.72 um, PSDM strip 4.72 to 5.10 um |
 
 ## Tests
 
