@@ -95,3 +95,17 @@ def test_unequal_fingers_drawn(rules):
     cell = unequal(rules)
     gates = sorted((rect.x0, rect.y1 - rect.y0) for rect in cell.rects if rect.layer == "scnmos")
     assert [height for _, height in gates] == [58, 57]
+
+
+def test_lvt_fingers_start_at_the_lvt_band(rules):
+    # lvt gates start at 0.37 um, so LVTN (0.18 um around the gate) keeps 0.19 um from the edge
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
+    n_fingers = [finger(0, "Y", "VGND", model=lvt, width=80), finger(1, "VGND", "Y", model=lvt, width=80)]
+    p_fingers = [
+        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
+        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
+    ]
+    cell = layout.inverter(rules, "LVT", n_fingers, p_fingers, "VGND", "VPWR")
+    gates = [rect for rect in cell.rects if rect.layer == "nmoslvt"]
+    assert len(gates) == 2 and {rect.y0 for rect in gates} == {37}
+    assert 37 - 18 == 19 and 2 * 19 >= 38

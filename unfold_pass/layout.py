@@ -111,23 +111,23 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
     place_frame(cell, template, sites)
     rails_and_bodies(cell, template, width)
 
-    # Diffusion and gates, finger by finger
-    n_low = template.n_band_low
-    p_low = template.p_band_low
+    # Diffusion and gates, finger by finger, each from the bottom of its band
+    n_low = template.band_for(n_fingers[0].model)[0]
+    p_low = template.band_for(p_fingers[0].model)[0]
+    if any(template.band_for(finger.model)[0] != n_low for finger in n_fingers):
+        raise ValueError(f"{name}: the simple path draws one n flavour")
     gate_top = p_low + max(finger.width for finger in p_fingers) + template.poly_endcap
     for index, (n_finger, p_finger) in enumerate(zip(n_fingers, p_fingers)):
         x0 = gate_left + pitch * index
         x1 = x0 + template.channel_length
         left = x0 - template.gate_contact_gap - template.cut - template.diff_contact_side
         right = x1 + template.gate_contact_gap + template.cut + template.diff_contact_side
-        for finger, low, band_high, fet, diff in (
-            (n_finger, n_low, template.n_band_high, "scnfet", "ndiff"),
-            (p_finger, p_low, template.p_band_high, "scpfet", "pdiff"),
-        ):
-            if low + finger.width > band_high:
+        for finger, diff in ((n_finger, "ndiff"), (p_finger, "pdiff")):
+            low, high = template.band_for(finger.model)
+            if low + finger.width > high:
                 raise ValueError(f"{name}: finger {finger.device}.{finger.index} is wider than its band")
             cell.paint(diff, left, low, right, low + finger.width)
-            cell.paint(fet, x0, low, x1, low + finger.width)
+            cell.paint(template.magic_type(finger.model), x0, low, x1, low + finger.width)
         cell.paint("poly", x0, n_low - template.poly_endcap, x1, gate_top)
 
     # Diffusion contacts and their wiring
