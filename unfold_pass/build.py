@@ -6,9 +6,7 @@ from pathlib import Path
 from . import fold, implants, layout, magfile, magic, netlist
 from .template import load
 
-ROOT = Path.cwd()
 SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
-CLASSES = {"input": "input", "output": "output"}
 
 
 class BuildError(Exception):
@@ -35,7 +33,7 @@ def ports(subckt, recipe):
         if port in SUPPLIES:
             result.append((port, "bidirectional", SUPPLIES[port]))
         elif port in recipe.pins:
-            result.append((port, CLASSES[recipe.pins[port]], "signal"))
+            result.append((port, recipe.pins[port], "signal"))
         else:
             raise BuildError(f"{subckt.name}: port {port} is neither a supply nor a recipe pin")
     return result
