@@ -17,7 +17,7 @@ The machine must have Magic, netgen, ngspice 45, KLayout and the sign-off comman
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that the project needs and does not contain. It reads `signoff/unfold.toml`, which includes the locked specification `signoff/unfold.limits.toml`, and judges DRC, abutment, LVS, extraction, LEF, originality, the benches and the planted faults. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The library is not released while that list holds a row.
+The project is signed off by `signoff`, a tool that the project needs and does not contain. Run it through `make check`, which puts the project's environment first on the PATH, because the planted faults rebuild a patched copy with `unfold-pass`. It reads `signoff/unfold.toml`, which includes the locked specification `signoff/unfold.limits.toml`, and judges DRC, abutment, LVS, extraction, LEF, originality, the benches and the planted faults. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The library is not released while that list holds a row.
 
 ## Cells
 
@@ -27,6 +27,15 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 | TAP | n tap to VPWR, p tap to VGND | 1 | drawn |
 | MUX2_4, XOR2_4, GDIAND2_4 | central pass and GDI cells | | listed in `signoff/pending` |
 | INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | listed in `signoff/pending` |
+
+## Results
+
+| Cell | Area (um2) | `drc(full)` count, lone cell | tpLH (ps) | tpHL (ps) | tpLH / tpHL |
+|---|---|---|---|---|---|
+| INV_8 | 18.77 | 8 | 112.08 | 112.33 | 0.998 |
+| TAP | 2.35 | 0 | | | |
+
+The counts are printed by `make cells`, and INV_8's eight are the tap rules of a lone cell. The areas come from `signoff run signoff/unfold.toml`. The delays are those of the extracted INV_8 into 160 fF with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_INV_8 --corner tt_025C_1v80`. The same run with `--schematic` gives 110.19 and 110.32 ps. sky130_fd_sc_hd__inv_8 takes 11.26 um2 on its 9-track row.
 
 ## Building one cell
 
