@@ -86,7 +86,7 @@ def build(name, build_folder="build", cells="cells", magic_command="magic"):
 
     # Finish in Magic
     lef_class = "CORE WELLTAP" if name == template.tap_cell else "CORE"
-    properties = {"LEFclass": lef_class, "LEFsite": template.name, "LEFsymmetry": "Y"}
+    properties = {"LEFclass": lef_class, "LEFsite": template.name, "LEFsymmetry": "X Y"}
     outputs = {key: where[key] for key in ("mag", "lef", "gds", "lvs", "spice")}
     count = magic.finish(name, sources, where["run"], outputs, port_list, properties, magic_command)
 
