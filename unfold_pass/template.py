@@ -28,7 +28,6 @@ SCHEMA = {
         "gate_pitch": "length",
         "channel_length": "length",
         "least_finger": "length",
-        "balance_ratio": "ratio",
         "pass": "name",
         "restoring": "name",
         "pull_up": "name",
@@ -95,7 +94,6 @@ class Template:
     gate_pitch: int
     channel_length: int
     least_finger: int
-    balance_ratio: float
     pass_device: str
     restoring_device: str
     pull_up_device: str
@@ -206,10 +204,6 @@ def to_units(key, value):
 def check_value(key, kind, value):
     if kind == "length":
         return to_units(key, value)
-    if kind == "ratio":
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise TemplateError(f"{key}: {value!r} is not a positive ratio")
-        return float(value)
     if kind == "name":
         if not isinstance(value, str) or not value:
             raise TemplateError(f"{key}: {value!r} is not a name")
