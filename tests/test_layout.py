@@ -56,7 +56,7 @@ def test_landing_covers_a_centred_cut(rules):
 
 def test_fingers_must_share_diffusion():
     fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y"), finger(2, "VGND", "Y")]
-    with pytest.raises(ValueError, match="share no diffusion"):
+    with pytest.raises(layout.LayoutError, match="share no diffusion"):
         layout.column_nets(fingers)
 
 
@@ -71,7 +71,7 @@ def test_simple_path_refuses_two_gates(rules):
         finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
         finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
     ]
-    with pytest.raises(ValueError, match="one shared gate"):
+    with pytest.raises(layout.LayoutError, match="one shared gate"):
         layout.inverter(rules, "TWO_GATES", n_fingers, p_fingers, "VGND", "VPWR")
 
 
@@ -86,7 +86,7 @@ def unequal(rules):
 
 
 def test_unequal_fingers_refused(rules):
-    with pytest.raises(ValueError, match="differ in width"):
+    with pytest.raises(layout.LayoutError, match="differ in width"):
         unequal(rules)
 
 

@@ -4,12 +4,13 @@ import shutil
 from pathlib import Path
 
 from . import fold, implants, layout, magfile, magic, netlist
+from .errors import UnfoldError
 from .template import load
 
 SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
 
 
-class BuildError(Exception):
+class BuildError(UnfoldError):
     pass
 
 
@@ -65,7 +66,7 @@ def build(name, build_folder="build", cells="cells", magic_command="magic"):
     template = load()
     try:
         cell, port_list = draw(name, template, cells)
-    except (netlist.NetlistError, fold.FoldError, ValueError) as exc:
+    except UnfoldError as exc:
         raise BuildError(f"{name}: {exc}") from None
     where = paths(name, build_folder)
 

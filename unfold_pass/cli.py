@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import build, fold, implants, magfile, magic, netlist, template
+from . import build
+from .errors import UnfoldError
 
 
 def main(argv=None):
@@ -15,19 +16,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
-        errors = (
-            build.BuildError,
-            magic.MagicError,
-            implants.ImplantError,
-            magfile.MagError,
-            netlist.NetlistError,
-            fold.FoldError,
-            template.TemplateError,
-        )
         for name in arguments.names:
             try:
                 count = build.build(name, arguments.build)
-            except errors as exc:
+            except UnfoldError as exc:
                 print(f"unfold-pass: {exc}", file=sys.stderr)
                 return 1
             print(f"{name}: drc(full) count {count}", flush=True)

@@ -2,10 +2,11 @@
 
 import dataclasses
 
-from unfold_pass.template import TemplateError
+from .errors import UnfoldError
+from .template import TemplateError
 
 
-class FoldError(Exception):
+class FoldError(UnfoldError):
     pass
 
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import gdstk
 
+from .errors import UnfoldError
+
 NSDM = (93, 44)
 PSDM = (94, 20)
 BOUNDARY = (235, 4)
@@ -11,7 +13,7 @@ LICON = (66, 44)
 POLY = (66, 20)
 
 
-class ImplantError(Exception):
+class ImplantError(UnfoldError):
     pass
 
 

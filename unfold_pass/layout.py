@@ -1,8 +1,13 @@
 # Frame, inverter and tap layouts
 
+from .errors import UnfoldError
 from .magfile import Cell, Use
 
 RAIL_LABEL = 10
+
+
+class LayoutError(UnfoldError):
+    pass
 
 
 def frame_name(sites):
@@ -58,7 +63,7 @@ def cut_column(template, low, high, end):
     room = high - low - 2 * end
     count = 1 + max(0, (room - template.cut) // template.cut_pitch)
     if room < template.cut:
-        raise ValueError(f"diffusion of {high - low} units holds no contact")
+        raise LayoutError(f"diffusion of {high - low} units holds no contact")
     height = template.cut + (count - 1) * template.cut_pitch
     return low + (high - low - height) // 2, count
 
@@ -68,7 +73,7 @@ def column_nets(fingers):
     nets = [fingers[0].source]
     for left, right in zip(fingers, fingers[1:]):
         if left.drain != right.source:
-            raise ValueError(f"fingers {left.device}.{left.index} and {right.device}.{right.index} share no diffusion")
+            raise LayoutError(f"fingers {left.device}.{left.index} and {right.device}.{right.index} share no diffusion")
         nets.append(left.drain)
     nets.append(fingers[-1].drain)
     return nets
@@ -77,25 +82,25 @@ def column_nets(fingers):
 def inverter(template, name, n_fingers, p_fingers, ground, power):
     """One inverter stage: shared-gate columns, sources to the rails, drains joined on li1."""
     if len(n_fingers) != len(p_fingers) or not n_fingers:
-        raise ValueError(f"{name}: n and p fingers do not pair into columns")
+        raise LayoutError(f"n and p fingers do not pair into columns")
     columns = len(n_fingers)
     gates = {finger.gate for finger in n_fingers + p_fingers}
     if len(gates) != 1:
-        raise ValueError(f"{name}: the simple path draws one shared gate, not {sorted(gates)}")
+        raise LayoutError(f"the simple path draws one shared gate, not {sorted(gates)}")
     gate = gates.pop()
     n_nets = column_nets(n_fingers)
     p_nets = column_nets(p_fingers)
     outputs = {net for net in n_nets + p_nets if net not in (ground, power)}
     if len(outputs) != 1:
-        raise ValueError(f"{name}: the simple path draws one output net, not {sorted(outputs)}")
+        raise LayoutError(f"the simple path draws one output net, not {sorted(outputs)}")
     output = outputs.pop()
 
     # A step in shared diffusion lies within 0.31 um of two gates, where poly.7 wants 0.25 um from each
     for row in (n_fingers, p_fingers):
         for left, right in zip(row, row[1:]):
             if left.width != right.width:
-                raise ValueError(
-                    f"{name}: fingers {left.device}.{left.index} and {right.device}.{right.index} differ in width "
+                raise LayoutError(
+                    f"fingers {left.device}.{left.index} and {right.device}.{right.index} differ in width "
                     "and cannot share diffusion without breaking poly.7"
                 )
 
@@ -115,7 +120,7 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
     n_low = template.band_for(n_fingers[0].model)[0]
     p_low = template.band_for(p_fingers[0].model)[0]
     if any(template.band_for(finger.model)[0] != n_low for finger in n_fingers):
-        raise ValueError(f"{name}: the simple path draws one n flavour")
+        raise LayoutError(f"the simple path draws one n flavour")
     gate_top = p_low + max(finger.width for finger in p_fingers) + template.poly_endcap
     for index, (n_finger, p_finger) in enumerate(zip(n_fingers, p_fingers)):
         x0 = gate_left + pitch * index
@@ -125,7 +130,7 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
         for finger, diff in ((n_finger, "ndiff"), (p_finger, "pdiff")):
             low, high = template.band_for(finger.model)
             if low + finger.width > high:
-                raise ValueError(f"{name}: finger {finger.device}.{finger.index} is wider than its band")
+                raise LayoutError(f"finger {finger.device}.{finger.index} is wider than its band")
             cell.paint(diff, left, low, right, low + finger.width)
             cell.paint(template.magic_type(finger.model), x0, low, x1, low + finger.width)
         cell.paint("poly", x0, n_low - template.poly_endcap, x1, gate_top)
@@ -161,7 +166,7 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
         elif n_net == ground and p_net == power:
             gate_columns.append(column)
         else:
-            raise ValueError(f"{name}: column {column} joins {n_net} and {p_net}, which the simple path cannot draw")
+            raise LayoutError(f"column {column} joins {n_net} and {p_net}, which the simple path cannot draw")
 
     # Gate bar and input contact, on an inner source column where there is one
     inside = [column for column in gate_columns if 0 < column < columns] or gate_columns

@@ -4,6 +4,8 @@ import dataclasses
 
 import numpy
 
+from .errors import UnfoldError
+
 TIMESTAMP = 1700000000
 
 # Canonical Magic types and the planes they occupy, in paint order
@@ -52,7 +54,7 @@ ORDER = [name for plane in PLANES.values() for name in plane]
 SECTIONS = list(dict.fromkeys(ORDER))
 
 
-class MagError(Exception):
+class MagError(UnfoldError):
     pass
 
 

@@ -6,12 +6,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .errors import UnfoldError
+
 END_MARK = "UNFOLD_SCRIPT_END"
 COUNT_MARK = "UNFOLD_DRC_COUNT"
 SECONDS = 300
 
 
-class MagicError(Exception):
+class MagicError(UnfoldError):
     pass
 
 

@@ -6,7 +6,8 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from unfold_pass import template as template_module
+from . import template as template_module
+from .errors import UnfoldError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 COUNT = re.compile(r"\d+")
@@ -19,7 +20,7 @@ IGNORED_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
 RECIPE_KEYS = ("drive", "rated_load_ff", "pins", "pair", "restoring")
 
 
-class NetlistError(Exception):
+class NetlistError(UnfoldError):
     pass
 
 

@@ -4,6 +4,8 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
+from .errors import UnfoldError
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 # Kinds: a length lies on the 0.01 um grid and is held in 0.01 um units
@@ -63,7 +65,7 @@ SCHEMA = {
 }
 
 
-class TemplateError(Exception):
+class TemplateError(UnfoldError):
     pass
 
 
