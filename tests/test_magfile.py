@@ -1,5 +1,6 @@
 # Magic writer tests
 
+import dataclasses
 import itertools
 import os
 import shutil
@@ -10,7 +11,8 @@ import pytest
 
 from unfold_pass import layout, template
 from unfold_pass.build import draw
-from unfold_pass.magfile import CUT, PLANES, SECTIONS, Cell, MagError, Rect, check_contacts, check_labels, rasterise, write
+from unfold_pass.kit import MAGIC_PLANES
+from unfold_pass.magfile import SECTIONS, MagError, Rect, check_contacts, check_labels, rasterise, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -71,16 +73,15 @@ def test_same_bytes_twice(rules, inverter):
 
 
 def test_paint_order_does_not_matter(inverter):
-    shuffled = Cell(inverter.name, list(reversed(inverter.rects)), list(reversed(inverter.labels)),
-                    list(inverter.uses), dict(inverter.properties))
+    shuffled = dataclasses.replace(inverter, rects=list(reversed(inverter.rects)), labels=list(reversed(inverter.labels)))
     assert write(shuffled) == write(inverter)
 
 
-def test_single_cut_is_17_units():
-    cell = Cell("CUTS")
+def test_single_cut_is_17_units(rules):
+    cell = layout.new_cell(rules, "CUTS")
     cell.contact("ndc", 10, 20)
     cell.contact("pdc", 100, 20, rows=2)
-    assert CUT == 17
+    assert (rules.cut, rules.cut_pitch) == (17, 34)
     assert cell.rects[0] == Rect("ndiffc", 10, 20, 27, 37)
     assert cell.rects[1] == Rect("pdiffc", 100, 20, 117, 71)
     text = sections(write(cell))
@@ -93,19 +94,19 @@ def test_single_cut_is_17_units():
     [(0, 0, 18, 18), (0, 0, 16, 16), (0, 0, 17, 18), (0, 0, 16, 17), (0, 0, 17, 52)],
     ids=["18", "16", "17_by_18", "16_by_17", "column_off_pitch"],
 )
-def test_contact_not_whole_cuts(box):
-    cell = Cell("CUTS")
+def test_contact_not_whole_cuts(rules, box):
+    cell = layout.new_cell(rules, "CUTS")
     cell.paint("ndc", *box)
     with pytest.raises(MagError, match="not a whole number of cuts"):
-        check_contacts(cell.rects)
+        check_contacts(cell)
     with pytest.raises(MagError, match="not a whole number of cuts"):
         write(cell)
 
 
-def test_contact_column_at_pitch():
-    cell = Cell("CUTS")
+def test_contact_column_at_pitch(rules):
+    cell = layout.new_cell(rules, "CUTS")
     cell.paint("mcon", 0, 0, 17, 51)
-    check_contacts(cell.rects)
+    check_contacts(cell)
 
 
 def test_shapes_sorted(inverter):
@@ -138,7 +139,7 @@ def test_frame_labels(rules, sites):
 
 
 def test_label_over_frame_only(rules):
-    cell = Cell("FRAMED")
+    cell = layout.new_cell(rules, "FRAMED")
     layout.place_frame(cell, rules, 2)
     half = rules.rail_width // 2
     cell.label("VGND", "metal1", 0, -half, layout.RAIL_LABEL, half)
@@ -151,13 +152,13 @@ def test_inverter_without_rail_patch(inverter):
     half = template.load().rail_width // 2
     rects = [rect for rect in inverter.rects if rect != Rect("metal1", rect.x0, -half, rect.x1, half)]
     assert len(rects) == len(inverter.rects) - 1
-    cell = Cell(inverter.name, rects, list(inverter.labels), list(inverter.uses))
+    cell = dataclasses.replace(inverter, rects=rects)
     with pytest.raises(MagError, match="label VGND"):
         check_labels(cell)
 
 
-def test_label_half_on_patch():
-    cell = Cell("HALF")
+def test_label_half_on_patch(rules):
+    cell = layout.new_cell(rules, "HALF")
     cell.paint("li", 0, 0, 17, 17)
     cell.label("A", "li", 0, 0, 17, 34)
     with pytest.raises(MagError, match="label A"):
@@ -180,13 +181,13 @@ def test_overlap_becomes_tiles():
 
 def test_inverter_tiles_do_not_overlap(inverter):
     tiles = rasterise(inverter.rects)
-    for plane, names in PLANES.items():
+    for plane, names in MAGIC_PLANES.items():
         placed = [tile for name in names for tile in tiles.get(name, [])]
         for first, second in itertools.combinations(placed, 2):
             assert not overlap(first, second), (plane, first, second)
 
     # Tiles cover the same area as the paint
-    for plane, names in PLANES.items():
+    for plane, names in MAGIC_PLANES.items():
         painted = {
             (x, y)
             for rect in inverter.rects
@@ -198,7 +199,7 @@ def test_inverter_tiles_do_not_overlap(inverter):
         assert area(placed) == len(painted), plane
 
 
-def test_magic_round_trip(tmp_path):
+def test_magic_round_trip(tmp_path, rules):
     magic = shutil.which("magic")
     assert magic, "magic is not on the PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
@@ -206,7 +207,7 @@ def test_magic_round_trip(tmp_path):
     assert rc.is_file(), f"no magicrc at {rc}"
 
     # Write 0.40..2.60 x 1.30..1.95 um of metal1
-    cell = Cell("roundtrip")
+    cell = layout.new_cell(rules, "roundtrip")
     cell.paint("metal1", 40, 130, 260, 195)
     (tmp_path / "roundtrip.mag").write_text(write(cell))
 

@@ -2,6 +2,7 @@
 
 import dataclasses
 
+from . import units
 from .errors import UnfoldError
 from .template import TemplateError
 
@@ -25,18 +26,18 @@ class Finger:
 def fold_width(width, band, least, name):
     """Split a width into the fewest fingers of at most band, widest first."""
     if band < least:
-        raise FoldError(f"device {name}: band of {band / 100:.2f} um is narrower than the least finger")
+        raise FoldError(f"device {name}: band of {units.text(band)} is narrower than the least finger")
     if width < least:
         raise FoldError(
-            f"device {name}: width {width / 100:.2f} um is under the least finger of {least / 100:.2f} um"
+            f"device {name}: width {units.text(width)} is under the least finger of {units.text(least)}"
         )
 
     count = -(-width // band)
     narrow, extra = divmod(width, count)
     if narrow < least:
         raise FoldError(
-            f"device {name}: {count} fingers of {width / 100:.2f} um would be under "
-            f"the least finger of {least / 100:.2f} um"
+            f"device {name}: {count} fingers of {units.text(width)} would be under "
+            f"the least finger of {units.text(least)}"
         )
     return [narrow + 1] * extra + [narrow] * (count - extra)
 

@@ -4,13 +4,9 @@ from pathlib import Path
 
 import gdstk
 
+from . import units
 from .errors import UnfoldError
-
-NSDM = (93, 44)
-PSDM = (94, 20)
-BOUNDARY = (235, 4)
-LICON = (66, 44)
-POLY = (66, 20)
+from .kit import LICON, NSDM, POLY, PR_BOUNDARY, PSDM
 
 
 class ImplantError(UnfoldError):
@@ -19,11 +15,9 @@ class ImplantError(UnfoldError):
 
 def logic_pattern(template, width):
     """Full-width NSDM below the row line and PSDM from above the p gate contacts."""
-    row = 10 * template.row_line
-    top = 10 * template.height
     return [
-        (NSDM, (0, 0, width, row)),
-        (PSDM, (0, 10 * template.psdm_low, width, top)),
+        (NSDM, (0, 0, width, template.row_line)),
+        (PSDM, (0, template.psdm_low, width, template.height)),
     ]
 
 
@@ -34,13 +28,13 @@ def tap_pattern(template, width):
     edge, which would otherwise meet at the tap's corner only. The tap's own
     implants stop one spacing short of the logic pattern's other edges.
     """
-    row = 10 * template.row_line
-    top = 10 * template.height
-    space = 10 * template.implant_space
-    strip = 10 * template.implant_width
+    row = template.row_line
+    top = template.height
+    space = template.implant_space
+    strip = template.implant_width
     return [
         (NSDM, (0, 0, width, strip)),
-        (PSDM, (0, strip, width, 10 * template.psdm_low - space)),
+        (PSDM, (0, strip, width, template.psdm_low - space)),
         (NSDM, (0, row + space, width, top - strip)),
         (PSDM, (0, top - strip, width, top)),
     ]
@@ -56,7 +50,7 @@ def add(source, target, name, template, tap=False):
     if name not in cells:
         raise ImplantError(f"{source} has no cell {name}")
     top = cells[name]
-    width = width_nm(top)
+    width = cell_width(top)
     pattern = tap_pattern(template, width) if tap else logic_pattern(template, width)
     top.add(*shapes(pattern))
 
@@ -69,18 +63,26 @@ def add(source, target, name, template, tap=False):
     return pattern
 
 
-def width_nm(cell):
-    """Cell width in nm, from the one prBoundary that Magic writes."""
-    boxes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
+def cell_width(cell):
+    """Cell width from the one prBoundary that Magic writes."""
+    boxes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == PR_BOUNDARY]
     if len(boxes) != 1:
         raise ImplantError(f"{cell.name} has {len(boxes)} boundary shapes, not one")
     (x0, _), (x1, _) = boxes[0].bounding_box()
-    return round((x1 - x0) * 1000)
+    width = units.from_um(x1 - x0)
+    if width is None:
+        raise ImplantError(f"{cell.name} is {x1 - x0} um wide, off the 0.01 um grid")
+    return width
 
 
 def shapes(pattern, offset=0):
     return [
-        gdstk.rectangle(((x0 + offset) / 1000, y0 / 1000), ((x1 + offset) / 1000, y1 / 1000), layer=layer, datatype=datatype)
+        gdstk.rectangle(
+            (units.to_um(x0 + offset), units.to_um(y0)),
+            (units.to_um(x1 + offset), units.to_um(y1)),
+            layer=layer,
+            datatype=datatype,
+        )
         for (layer, datatype), (x0, y0, x1, y1) in pattern
     ]
 
@@ -91,12 +93,12 @@ def licon9_problems(cell, template, width):
     licon = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == LICON]
     poly = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == POLY]
     psdm = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == PSDM]
-    tap_width = 10 * template.site_width
+    tap_width = template.site_width
     tap = tap_pattern(template, tap_width)
     psdm += [shape for shape in shapes(tap, -tap_width) + shapes(tap, width) if (shape.layer, shape.datatype) == PSDM]
 
     # Grow each poly contact by just under the spacing, rounded like a spacing rule
-    limit = template.psdm_to_poly_contact / 100
+    limit = units.to_um(template.psdm_to_poly_contact)
     problems = []
     for contact in gdstk.boolean(licon, poly, "and"):
         grown = gdstk.offset(contact, limit - 0.0005, join="round")

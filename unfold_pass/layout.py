@@ -1,5 +1,6 @@
 # Frame, inverter and tap layouts
 
+from . import units
 from .errors import UnfoldError
 from .magfile import Cell, Use
 
@@ -10,6 +11,10 @@ class LayoutError(UnfoldError):
     pass
 
 
+def new_cell(template, name):
+    return Cell(name, cut=template.cut, cut_pitch=template.cut_pitch)
+
+
 def frame_name(sites):
     return f"unfold15t_frame_{sites}"
 
@@ -18,7 +23,7 @@ def frame(template, sites):
     """Rails and nwell shared by every cell of this width."""
     width = sites * template.site_width
     half = template.rail_width // 2
-    cell = Cell(frame_name(sites))
+    cell = new_cell(template, frame_name(sites))
     cell.paint("metal1", 0, -half, width, half)
     cell.paint("metal1", 0, template.height - half, width, template.height + half)
     cell.paint("nwell", -template.nwell_overhang, template.row_line, width + template.nwell_overhang, template.height + template.nwell_overhang)
@@ -63,7 +68,7 @@ def cut_column(template, low, high, end):
     room = high - low - 2 * end
     count = 1 + max(0, (room - template.cut) // template.cut_pitch)
     if room < template.cut:
-        raise LayoutError(f"diffusion of {high - low} units holds no contact")
+        raise LayoutError(f"diffusion of {units.text(high - low)} holds no contact")
     height = template.cut + (count - 1) * template.cut_pitch
     return low + (high - low - height) // 2, count
 
@@ -112,7 +117,7 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
     sites = -(-(diff_right + margin) // template.site_width)
     width = sites * template.site_width
 
-    cell = Cell(name)
+    cell = new_cell(template, name)
     place_frame(cell, template, sites)
     rails_and_bodies(cell, template, width)
 
@@ -240,7 +245,7 @@ def tap(template, name):
     """Well tap: p tap to VGND near the bottom, n tap to VPWR near the top."""
     width = template.site_width
     margin = template.side_margin
-    cell = Cell(name)
+    cell = new_cell(template, name)
     place_frame(cell, template, 1)
     rails_and_bodies(cell, template, width, bodies=False)
 

@@ -5,53 +5,11 @@ import dataclasses
 import numpy
 
 from .errors import UnfoldError
+from .kit import MAGIC_CONTACTS, MAGIC_LABEL_LAYERS, MAGIC_PLANES, MAGIC_TYPES, magic_type
 
 TIMESTAMP = 1700000000
 
-# Canonical Magic types and the planes they occupy, in paint order
-PLANES = {
-    "well": ["nwell", "pwell"],
-    "active": [
-        "ndiff",
-        "pdiff",
-        "psubdiff",
-        "nsubdiff",
-        "poly",
-        "scnmos",
-        "scpmos",
-        "nmoslvt",
-        "ndiffc",
-        "pdiffc",
-        "psubdiffcont",
-        "nsubdiffcont",
-        "polycont",
-    ],
-    "locali": ["locali", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"],
-    "metal1": ["metal1", "viali"],
-}
-
-ALIASES = {
-    "li": "locali",
-    "li1": "locali",
-    "m1": "metal1",
-    "mcon": "viali",
-    "ndc": "ndiffc",
-    "pdc": "pdiffc",
-    "pc": "polycont",
-    "ptap": "psubdiff",
-    "ntap": "nsubdiff",
-    "ptapc": "psubdiffcont",
-    "ntapc": "nsubdiffcont",
-    "scnfet": "scnmos",
-    "scpfet": "scpmos",
-    "nfetlvt": "nmoslvt",
-}
-
-CONTACTS = {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"}
-CUT = 17
-
-ORDER = [name for plane in PLANES.values() for name in plane]
-SECTIONS = list(dict.fromkeys(ORDER))
+SECTIONS = list(dict.fromkeys(MAGIC_TYPES))
 
 
 class MagError(UnfoldError):
@@ -59,8 +17,8 @@ class MagError(UnfoldError):
 
 
 def canonical(layer):
-    name = ALIASES.get(layer, layer)
-    if name not in SECTIONS:
+    name = magic_type(layer)
+    if name is None:
         raise MagError(f"unknown layer {layer}")
     return name
 
@@ -103,17 +61,19 @@ class Cell:
     labels: list = dataclasses.field(default_factory=list)
     uses: list = dataclasses.field(default_factory=list)
     properties: dict = dataclasses.field(default_factory=dict)
+    cut: int = dataclasses.field(kw_only=True)
+    cut_pitch: int = dataclasses.field(kw_only=True)
 
     def paint(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(canonical(layer), x0, y0, x1, y1))
 
-    def contact(self, layer, x0, y0, columns=1, rows=1, pitch=34):
+    def contact(self, layer, x0, y0, columns=1, rows=1):
         """Paint a contact region holding rows by columns of cuts."""
         layer = canonical(layer)
-        if layer not in CONTACTS:
+        if layer not in MAGIC_CONTACTS:
             raise MagError(f"{layer} is not a contact")
-        width = CUT + (columns - 1) * pitch
-        height = CUT + (rows - 1) * pitch
+        width = self.cut + (columns - 1) * self.cut_pitch
+        height = self.cut + (rows - 1) * self.cut_pitch
         self.rects.append(Rect(layer, x0, y0, x0 + width, y0 + height))
 
     def label(self, text, layer, x0, y0, x1, y1):
@@ -130,7 +90,7 @@ def rasterise(rects):
     top = max(rect.y1 for rect in rects)
 
     tiles = {}
-    for plane, names in PLANES.items():
+    for plane, names in MAGIC_PLANES.items():
         grid = numpy.full((top - bottom, right - left), -1, dtype=numpy.int16)
         present = False
         for index, name in enumerate(names):
@@ -169,33 +129,25 @@ def decompose(mask):
     return done
 
 
-def check_contacts(rects, pitch=34):
+def check_contacts(cell):
     """A contact region is exactly one cut, or a row or column of cuts at the cut pitch."""
-    for rect in rects:
-        if rect.layer not in CONTACTS:
+    for rect in cell.rects:
+        if rect.layer not in MAGIC_CONTACTS:
             continue
         for size in (rect.x1 - rect.x0, rect.y1 - rect.y0):
-            if size < CUT or (size - CUT) % pitch:
+            if size < cell.cut or (size - cell.cut) % cell.cut_pitch:
                 raise MagError(f"{rect.layer} region {rect.x0} {rect.y0} {rect.x1} {rect.y1} is not a whole number of cuts")
-
-
-LABEL_LAYERS = {
-    "locali": {"locali", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"},
-    "metal1": {"metal1", "viali"},
-    "nwell": {"nwell"},
-    "pwell": {"pwell"},
-}
 
 
 def check_labels(cell):
     """Every label lies wholly on a patch that the cell paints itself."""
     for label in cell.labels:
-        if label.layer not in LABEL_LAYERS:
+        if label.layer not in MAGIC_LABEL_LAYERS:
             raise MagError(f"label {label.text} is on {label.layer}, which takes no label here")
         x0, y0, x1, y1 = label.rect
         mask = numpy.zeros((max(y1 - y0, 1), max(x1 - x0, 1)), dtype=bool)
         for rect in cell.rects:
-            if rect.layer in LABEL_LAYERS[label.layer]:
+            if rect.layer in MAGIC_LABEL_LAYERS[label.layer]:
                 mask[max(rect.y0 - y0, 0) : max(rect.y1 - y0, 0), max(rect.x0 - x0, 0) : max(rect.x1 - x0, 0)] = True
         if not mask.all():
             raise MagError(f"label {label.text} of {cell.name} is not wholly on the cell's own {label.layer}")
@@ -203,7 +155,7 @@ def check_labels(cell):
 
 def write(cell):
     """Text of a .mag file: no magscale line, so one unit is 0.01 um."""
-    check_contacts(cell.rects)
+    check_contacts(cell)
     lines = ["magic", "tech sky130A", f"timestamp {TIMESTAMP}"]
 
     # Subcells

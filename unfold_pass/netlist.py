@@ -7,6 +7,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from . import template as template_module
+from . import units
 from .errors import UnfoldError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -81,7 +82,7 @@ def statements(text, source):
 def length_units(text, where):
     if not NUMBER.fullmatch(text):
         raise NetlistError(f"{where}: {text!r} is not a length in um")
-    scaled = Decimal(text) * 100
+    scaled = Decimal(text) * units.PER_UM
     if scaled <= 0:
         raise NetlistError(f"{where}: {text} um is not a positive length")
     if scaled != scaled.to_integral_value():

@@ -4,6 +4,7 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
+from . import units
 from .errors import UnfoldError
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -195,12 +196,12 @@ def to_units(key, value):
     """Length in um to whole 0.01 um units, refusing values off the grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise TemplateError(f"{key}: {value!r} is not a length")
-    units = round(value * 100)
-    if abs(value * 100 - units) > 1e-6:
+    whole = units.from_um(value)
+    if whole is None:
         raise TemplateError(f"{key}: {value} um is off the 0.01 um grid")
-    if units < 0:
+    if whole < 0:
         raise TemplateError(f"{key}: {value} um is negative")
-    return units
+    return whole
 
 
 def check_value(key, kind, value):
@@ -293,7 +294,7 @@ def channel_problems(template):
         ),
     ]
     return [
-        f"{what} is {gap / 100:.2f} um, under {least / 100:.2f} um" for what, gap, least in gaps if gap < least
+        f"{what} is {units.text(gap)}, under {units.text(least)}" for what, gap, least in gaps if gap < least
     ]
 
 
