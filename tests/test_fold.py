@@ -82,7 +82,7 @@ def test_copies_alternate(rules):
     # Check orientation
     for finger in fingers:
         expected = ("VGND", "Y") if finger.index % 2 else ("Y", "VGND")
-        assert (finger.drain, finger.source) == expected
+        assert (finger.right, finger.left) == expected
         assert (finger.gate, finger.bulk, finger.model) == ("A", "VNB", device.model)
 
 

@@ -17,25 +17,25 @@ def inverter(rules):
     return cell
 
 
-def finger(index, drain, source, gate="A", model="sky130_fd_pr__nfet_01v8", width=83):
-    return Finger("XMN1", index, width, model, drain, gate, source, "VNB")
+def finger(index, right, left, gate="A", model="sky130_fd_pr__nfet_01v8", width=83):
+    return Finger(device="XMN1", index=index, width=width, model=model, left=left, gate=gate, right=right, bulk="VNB")
 
 
 def test_inverter_width_in_sites(rules, inverter):
     # 0.14 + 0.04 + 6 x 0.46 + 0.17 + 0.04 + 0.14 = 3.29 um, so 8 sites of 0.46 um
-    assert inverter.properties["FIXED_BBOX"] == "0 0 368 510"
+    assert inverter.bbox == (0, 0, 368, 510)
 
 
 def test_tap_is_one_site(rules):
     cell = layout.tap(rules, "TAP")
-    assert cell.properties["FIXED_BBOX"] == f"0 0 {rules.site_width} {rules.height}"
+    assert cell.bbox == (0, 0, rules.site_width, rules.height)
 
 
 @pytest.mark.parametrize("pin", ["A", "Y"])
 def test_signal_pin_takes_an_mcon_on_a_track_crossing(rules, inverter, pin):
     (label,) = [label for label in inverter.labels if label.text == pin]
     x0, y0, x1, y1 = label.rect
-    width = int(inverter.properties["FIXED_BBOX"].split()[2])
+    width = inverter.bbox[2]
     landings = [
         layout.landing(rules, x, y)
         for x in layout.tracks(rules, width)

@@ -5,9 +5,8 @@ from pathlib import Path
 
 from . import fold, implants, layout, magfile, magic, netlist
 from .errors import UnfoldError
+from .netlist import SUPPLIES
 from .template import load
-
-SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
 
 
 class BuildError(UnfoldError):
@@ -20,10 +19,10 @@ def paths(name, build):
         "run": build / "run" / name,
         "mag": build / "mag" / f"{name}.mag",
         "lef": build / "lef" / f"{name}.lef",
-        "gds": build / "run" / name / "magic" / f"{name}.gds",
+        "magic_gds": build / "run" / name / "magic" / f"{name}.gds",
         "lvs": build / "run" / name / "magic" / f"{name}.lvs.spice",
         "spice": build / "run" / name / "magic" / f"{name}.spice",
-        "final": build / "gds" / f"{name}.gds",
+        "gds": build / "gds" / f"{name}.gds",
     }
 
 
@@ -75,7 +74,7 @@ def build(name, build_folder="build", cells="cells", magic_command="magic"):
     if written.exists():
         shutil.rmtree(written)
     written.mkdir(parents=True)
-    sites = int(cell.properties["FIXED_BBOX"].split()[2]) // template.site_width
+    sites = cell.bbox[2] // template.site_width
     frame = layout.frame(template, sites)
     sources = []
     for item in (cell, frame):
@@ -88,10 +87,11 @@ def build(name, build_folder="build", cells="cells", magic_command="magic"):
     # Finish in Magic
     lef_class = "CORE WELLTAP" if name == template.tap_cell else "CORE"
     properties = {"LEFclass": lef_class, "LEFsite": template.name, "LEFsymmetry": "X Y"}
-    outputs = {key: where[key] for key in ("mag", "lef", "gds", "lvs", "spice")}
+    outputs = {key: where[key] for key in ("mag", "lef", "lvs", "spice")}
+    outputs["gds"] = where["magic_gds"]
     count = magic.finish(name, sources, where["run"], outputs, port_list, properties, magic_command)
 
     # Add implants
-    implants.add(where["gds"], where["final"], name, template, tap=name == template.tap_cell)
+    implants.add(where["magic_gds"], where["gds"], name, template, tap=name == template.tap_cell)
     (where["run"] / "drc_full.txt").write_text(f"{count}\n")
     return count

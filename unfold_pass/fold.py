@@ -17,9 +17,9 @@ class Finger:
     index: int
     width: int
     model: str
-    drain: str
+    left: str
     gate: str
-    source: str
+    right: str
     bulk: str
 
 
@@ -60,9 +60,9 @@ def fold_device(device, template):
                     index=len(fingers),
                     width=width,
                     model=device.model,
-                    drain=device.source if flipped else device.drain,
+                    left=device.drain if flipped else device.source,
                     gate=device.gate,
-                    source=device.drain if flipped else device.source,
+                    right=device.source if flipped else device.drain,
                     bulk=device.bulk,
                 )
             )

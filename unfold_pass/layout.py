@@ -33,7 +33,7 @@ def frame(template, sites):
 def place_frame(cell, template, sites):
     width = sites * template.site_width
     cell.uses.append(Use(frame_name(sites), "frame_0", (0, 0, width, template.height)))
-    cell.properties["FIXED_BBOX"] = f"0 0 {width} {template.height}"
+    cell.bbox = (0, 0, width, template.height)
 
 
 def rail_contact(cell, template, x0, top):
@@ -74,13 +74,13 @@ def cut_column(template, low, high, end):
 
 
 def column_nets(fingers):
-    """Net of each contact column: finger k runs from its source on the left to its drain on the right."""
-    nets = [fingers[0].source]
-    for left, right in zip(fingers, fingers[1:]):
-        if left.drain != right.source:
-            raise LayoutError(f"fingers {left.device}.{left.index} and {right.device}.{right.index} share no diffusion")
-        nets.append(left.drain)
-    nets.append(fingers[-1].drain)
+    """Net of each contact column, from the left terminal of the first finger to the right one of the last."""
+    nets = [fingers[0].left]
+    for first, second in zip(fingers, fingers[1:]):
+        if first.right != second.left:
+            raise LayoutError(f"fingers {first.device}.{first.index} and {second.device}.{second.index} share no diffusion")
+        nets.append(first.right)
+    nets.append(fingers[-1].right)
     return nets
 
 

@@ -63,6 +63,7 @@ class Cell:
     properties: dict = dataclasses.field(default_factory=dict)
     cut: int = dataclasses.field(kw_only=True)
     cut_pitch: int = dataclasses.field(kw_only=True)
+    bbox: tuple | None = dataclasses.field(default=None, kw_only=True)
 
     def paint(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(canonical(layer), x0, y0, x1, y1))
@@ -180,9 +181,12 @@ def write(cell):
             lines.append(f"rlabel {label.layer} {x0} {y0} {x1} {y1} 0 {label.text}")
 
     # Properties
-    if cell.properties:
+    properties = dict(cell.properties)
+    if cell.bbox:
+        properties["FIXED_BBOX"] = " ".join(str(value) for value in cell.bbox)
+    if properties:
         lines.append("<< properties >>")
-        for key in sorted(cell.properties):
-            lines.append(f"string {key} {cell.properties[key]}")
+        for key in sorted(properties):
+            lines.append(f"string {key} {properties[key]}")
     lines.append("<< end >>")
     return "\n".join(lines) + "\n"

@@ -12,7 +12,8 @@ from .errors import UnfoldError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 COUNT = re.compile(r"\d+")
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# Supply ports and their LEF use
+SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
 PIN_KINDS = ("input", "output")
 
 # Geometry parameters that layout derives itself
