@@ -2,7 +2,7 @@
 
 import pytest
 
-from unfold_pass import build, layout, template
+from unfold_pass import build, layout, place, template, tracks
 from unfold_pass.fold import Finger
 
 
@@ -37,8 +37,8 @@ def test_signal_pin_takes_an_mcon_on_a_track_crossing(rules, inverter, pin):
     x0, y0, x1, y1 = label.rect
     width = inverter.bbox[2]
     landings = [
-        layout.landing(rules, x, y)
-        for x in layout.tracks(rules, width)
+        tracks.landing(rules, x, y)
+        for x in tracks.tracks(rules, width)
         for y in range(rules.track_y_origin, rules.height, rules.track_y_pitch)
     ]
     inside = [box for box in landings if x0 <= box[0] and y0 <= box[1] and box[2] <= x1 and box[3] <= y1]
@@ -51,7 +51,7 @@ def test_signal_pin_takes_an_mcon_on_a_track_crossing(rules, inverter, pin):
 
 def test_landing_covers_a_centred_cut(rules):
     # A cut of 0.17 um centred on x = 1.15 um spans 1.065 to 1.235 um
-    assert layout.landing(rules, 115, 153) == (106, 144, 124, 162)
+    assert tracks.landing(rules, 115, 153) == (106, 144, 124, 162)
 
 
 def test_fingers_must_share_diffusion():
@@ -72,7 +72,7 @@ def test_simple_path_refuses_two_gates(rules):
         finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
     ]
     with pytest.raises(layout.LayoutError, match="one shared gate"):
-        layout.inverter(rules, "TWO_GATES", n_fingers, p_fingers, "VGND", "VPWR")
+        layout.inverter(rules, "TWO_GATES", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
 
 
 def unequal(rules):
@@ -82,7 +82,7 @@ def unequal(rules):
         finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=167),
         finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=166),
     ]
-    return layout.inverter(rules, "UNEQUAL", n_fingers, p_fingers, "VGND", "VPWR")
+    return layout.inverter(rules, "UNEQUAL", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
 
 
 def test_unequal_fingers_refused(rules):
@@ -105,7 +105,18 @@ def test_lvt_fingers_start_at_the_lvt_band(rules):
         finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
         finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
     ]
-    cell = layout.inverter(rules, "LVT", n_fingers, p_fingers, "VGND", "VPWR")
+    cell = layout.inverter(rules, "LVT", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
     gates = [rect for rect in cell.rects if rect.layer == "nmoslvt"]
     assert len(gates) == 2 and {rect.y0 for rect in gates} == {37}
     assert 37 - 18 == 19 and 2 * 19 >= 38
+
+
+def test_unpaired_fingers_refused():
+    with pytest.raises(place.PlaceError, match="2 n fingers and 1 p fingers"):
+        place.in_order([finger(0, "Y", "VGND"), finger(1, "VGND", "Y")], [finger(0, "Y", "VPWR")])
+
+
+def test_inverter_needs_both_fingers_in_each_column(rules):
+    placement = place.Placement((place.Column(finger(0, "Y", "VGND"), None),))
+    with pytest.raises(layout.LayoutError, match="an n and a p finger"):
+        layout.inverter(rules, "HALF", placement, "VGND", "VPWR")

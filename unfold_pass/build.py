@@ -3,7 +3,7 @@
 import shutil
 from pathlib import Path
 
-from . import fold, implants, layout, magfile, magic, netlist
+from . import fold, implants, layout, magfile, magic, netlist, place
 from .errors import UnfoldError
 from .netlist import SUPPLIES
 from .template import load
@@ -56,7 +56,7 @@ def draw(name, template, cells):
     for device in subckt.devices:
         fingers = fold.fold_device(device, template)
         (p_fingers if device.model == template.pull_up_device else n_fingers).extend(fingers)
-    cell = layout.inverter(template, name, n_fingers, p_fingers, "VGND", "VPWR")
+    cell = layout.inverter(template, name, place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
     return cell, ports(subckt, recipe)
 
 

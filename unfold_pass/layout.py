@@ -3,6 +3,7 @@
 from . import units
 from .errors import UnfoldError
 from .magfile import Cell, Use
+from .tracks import cover, landing, nearest_track, tracks
 
 RAIL_LABEL = 10
 
@@ -84,10 +85,12 @@ def column_nets(fingers):
     return nets
 
 
-def inverter(template, name, n_fingers, p_fingers, ground, power):
+def inverter(template, name, placement, ground, power):
     """One inverter stage: shared-gate columns, sources to the rails, drains joined on li1."""
-    if len(n_fingers) != len(p_fingers) or not n_fingers:
-        raise LayoutError(f"n and p fingers do not pair into columns")
+    if not placement.columns or any(column.n is None or column.p is None for column in placement.columns):
+        raise LayoutError("every column of an inverter holds an n and a p finger")
+    n_fingers = [column.n for column in placement.columns]
+    p_fingers = [column.p for column in placement.columns]
     columns = len(n_fingers)
     gates = {finger.gate for finger in n_fingers + p_fingers}
     if len(gates) != 1:
@@ -214,31 +217,6 @@ def inverter(template, name, n_fingers, p_fingers, ground, power):
     cell.paint("li", *patch)
     cell.label(output, "li", *patch)
     return cell
-
-
-def tracks(template, width):
-    """x of every li1 track inside a cell."""
-    return list(range(template.track_x_origin, width, template.track_x_pitch))
-
-
-def nearest_track(template, x):
-    steps = round((x - template.track_x_origin) / template.track_x_pitch)
-    return template.track_x_origin + steps * template.track_x_pitch
-
-
-def landing(template, x, y):
-    """Room for an mcon centred on a track crossing, widened to the 0.01 um grid."""
-    half = template.cut // 2
-    return (x - half - 1, y - half - 1, x + half + 1, y + half + 1)
-
-
-def cover(*boxes):
-    return (
-        min(box[0] for box in boxes),
-        min(box[1] for box in boxes),
-        max(box[2] for box in boxes),
-        max(box[3] for box in boxes),
-    )
 
 
 def tap(template, name):
