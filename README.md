@@ -13,7 +13,7 @@ make check
 
 `make` creates a Python environment in `.venv`, installs the package and builds every cell into `build/`. `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
 
-The machine must have Magic, netgen, ngspice 45, KLayout and the sign-off command `signoff` on the PATH, and `PDK_ROOT` and `PDK` set to the sky130A kit. `.ci/run` checks this before it builds.
+The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD and the sign-off command `signoff` on the PATH, and `PDK_ROOT` and `PDK` set to the sky130A kit. `.ci/run` checks this before it builds.
 
 ## Sign-off
 
