@@ -120,3 +120,21 @@ def test_inverter_needs_both_fingers_in_each_column(rules):
     placement = place.Placement((place.Column(finger(0, "Y", "VGND"), None),))
     with pytest.raises(layout.LayoutError, match="an n and a p finger"):
         layout.inverter(rules, "HALF", placement, "VGND", "VPWR")
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)], ids=["at_limit", "past_limit"])
+def test_row_of_devices_past_the_tap_limit(rules, extra, fails):
+    # Two devices that each fit, 57 columns together, then 58
+    columns = rules.max_columns + extra
+    n_fingers = [finger(index, *(("Y", "VGND") if index % 2 == 0 else ("VGND", "Y"))) for index in range(columns)]
+    p_fingers = [
+        finger(index, *(("Y", "VPWR") if index % 2 == 0 else ("VPWR", "Y")), model="sky130_fd_pr__pfet_01v8", width=227)
+        for index in range(columns)
+    ]
+    placement = place.in_order(n_fingers, p_fingers)
+    if fails:
+        with pytest.raises(layout.LayoutError, match=f"{columns} columns are more than the 57"):
+            layout.inverter(rules, "WIDE", placement, "VGND", "VPWR")
+    else:
+        cell = layout.inverter(rules, "WIDE", placement, "VGND", "VPWR")
+        assert cell.bbox[2] <= rules.tap_pitch - rules.site_width

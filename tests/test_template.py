@@ -2,6 +2,7 @@
 
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +13,7 @@ PATH = template.TEMPLATES / "unfold15t.toml"
 TEXT = PATH.read_text()
 VALUES = tomllib.loads(TEXT)
 SOURCE = "unfold15t.toml"
+CASES = Path(__file__).resolve().parent / "cases" / "template"
 
 LENGTHS = [
     f"{table}.{key}" for table, entries in SCHEMA.items() for key, kind in entries.items() if kind == "length"
@@ -37,6 +39,11 @@ def drop(name):
 def committed(name):
     table, key = name.split(".")
     return VALUES[table][key]
+
+
+def field(name):
+    table, key = name.split(".")
+    return template.FIELDS.get((table, key), key)
 
 
 def problem(text):
@@ -199,3 +206,55 @@ def test_split_gate_column(rules):
     assert stack == 108
     assert stack <= channel
     print(f"split gate column {stack / 100:.2f} um in a {channel / 100:.2f} um channel")
+
+
+# Sizes that divide or step must be positive
+SIZES = [name for name in LENGTHS if name not in ("tracks.x_origin", "tracks.y_origin")]
+
+
+@pytest.mark.parametrize("name", ["rules.cut_pitch", "cell.site_width", "tracks.x_pitch"])
+def test_zero_divisor_refused(name):
+    assert problem(edit(name, "0.00")) == f"{SOURCE}: {name}: 0.0 um is not a positive length"
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_every_zero_size_refused(name):
+    assert problem(edit(name, "0")) == f"{SOURCE}: {name}: 0 um is not a positive length"
+
+
+@pytest.mark.parametrize("name", ["rules.cut_pitch", "cell.site_width", "tracks.x_pitch"])
+def test_smallest_divisor_loads(name):
+    # One grid step past zero passes the positivity check and every other check
+    rules = parse(edit(name, "0.01"), SOURCE)
+    assert getattr(rules, field(name)) == 1
+
+
+@pytest.mark.parametrize("name", ["tracks.x_origin", "tracks.y_origin"])
+def test_zero_origin_loads(name):
+    rules = parse(edit(name, "0.00"), SOURCE)
+    assert getattr(rules, field(name)) == 0
+
+
+def test_binary_table_fails():
+    path = CASES / "binary.toml"
+    with pytest.raises(TemplateError) as caught:
+        template.load("binary", CASES)
+    assert str(caught.value) == f"{path}: not UTF-8 text, byte 0 is 0xff"
+
+
+def magic(value):
+    """Table text with the standard n device mapped to another Magic type."""
+    line = '"sky130_fd_pr__nfet_01v8" = "scnfet"'
+    assert TEXT.count(line) == 1
+    return TEXT.replace(line, f'"sky130_fd_pr__nfet_01v8" = "{value}"')
+
+
+@pytest.mark.parametrize("value", ["bogusfet", "ndiff", "poly"])
+def test_magic_type_not_a_device(value):
+    expected = f'{SOURCE}: devices.magic."sky130_fd_pr__nfet_01v8": {value} is not a Magic device type'
+    assert problem(magic(value)) == expected
+
+
+@pytest.mark.parametrize("value", ["scnmos", "scnfet"])
+def test_magic_device_type_or_alias_loads(value):
+    assert parse(magic(value), SOURCE).magic_type("sky130_fd_pr__nfet_01v8") == value

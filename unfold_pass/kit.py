@@ -47,6 +47,9 @@ MAGIC_ALIASES = {
     "nfetlvt": "nmoslvt",
 }
 
+# Transistor types that the writer draws, by their canonical names
+MAGIC_DEVICE_TYPES = {"scnmos", "scpmos", "nmoslvt"}
+
 MAGIC_CONTACTS = {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali"}
 
 # Types that connect to a label on each layer

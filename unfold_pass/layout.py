@@ -92,6 +92,8 @@ def inverter(template, name, placement, ground, power):
     n_fingers = [column.n for column in placement.columns]
     p_fingers = [column.p for column in placement.columns]
     columns = len(n_fingers)
+    if columns > template.max_columns:
+        raise LayoutError(f"{columns} columns are more than the {template.max_columns} that a cell between taps holds")
     gates = {finger.gate for finger in n_fingers + p_fingers}
     if len(gates) != 1:
         raise LayoutError(f"the simple path draws one shared gate, not {sorted(gates)}")

@@ -12,6 +12,10 @@ from .errors import UnfoldError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 COUNT = re.compile(r"\d+")
+# Port names go unquoted into Magic's script and into LEF
+PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# Most digits of a length in um or of a count, read before conversion
+MOST_DIGITS = 18
 # Supply ports and their LEF use
 SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
 PIN_KINDS = ("input", "output")
@@ -46,6 +50,8 @@ class Subckt:
     name: str
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
+    source: str = dataclasses.field(default="netlist", compare=False)
+    line: int = dataclasses.field(default=0, compare=False)
 
     def device(self, name):
         for device in self.devices:
@@ -83,7 +89,10 @@ def statements(text, source):
 def length_units(text, where):
     if not NUMBER.fullmatch(text):
         raise NetlistError(f"{where}: {text!r} is not a length in um")
-    scaled = Decimal(text) * units.PER_UM
+    value = Decimal(text)
+    if value and value.adjusted() >= MOST_DIGITS:
+        raise NetlistError(f"{where}: {text} um is too long to draw")
+    scaled = value * units.PER_UM
     if scaled <= 0:
         raise NetlistError(f"{where}: {text} um is not a positive length")
     if scaled != scaled.to_integral_value():
@@ -92,12 +101,20 @@ def length_units(text, where):
 
 
 def count(text, where):
-    if not COUNT.fullmatch(text) or int(text) < 1:
+    if not COUNT.fullmatch(text):
+        raise NetlistError(f"{where}: {text!r} is not a positive whole number")
+    if len(text.lstrip("0")) > MOST_DIGITS:
+        raise NetlistError(f"{where}: {text} is too many to draw")
+    if int(text) < 1:
         raise NetlistError(f"{where}: {text!r} is not a positive whole number")
     return int(text)
 
 
-def parse_device(tokens, source, models):
+def parse_device(tokens, source, template):
+    models = {
+        model.lower(): model
+        for model in (template.pass_device, template.restoring_device, template.pull_up_device)
+    }
     name, line = tokens[0]
     where = f"{source}:{line}"
 
@@ -128,32 +145,65 @@ def parse_device(tokens, source, models):
             continue
         if key not in ("w", "l", "m", "nf"):
             raise NetlistError(f"{token_where}: device {name} has unknown parameter {key}")
-        parameters[key] = (value, f"{token_where}: device {name} {key}")
+        parameters[key] = (value, token_where)
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"{where}: device {name} has no {key}")
 
-    return Device(
+    def read_parameter(key, read, default=None):
+        if key not in parameters:
+            return default
+        text, token_where = parameters[key]
+        return read(text, f"{token_where}: device {name} {key}")
+
+    device = Device(
         name=name,
         drain=drain,
         gate=gate,
         source=source_net,
         bulk=bulk,
         model=canonical,
-        width=length_units(*parameters["w"]),
-        length=length_units(*parameters["l"]),
-        multiplier=count(*parameters["m"]) if "m" in parameters else 1,
-        fingers=count(*parameters["nf"]) if "nf" in parameters else 1,
+        width=read_parameter("w", length_units),
+        length=read_parameter("l", length_units),
+        multiplier=read_parameter("m", count, 1),
+        fingers=read_parameter("nf", count, 1),
         line=line,
     )
+    check_device(device, template, where, parameters["l"][1])
+    return device
+
+
+def check_device(device, template, where, length_where):
+    """Refuse a device that the template cannot draw as written."""
+    name = device.name
+
+    # Keep the one channel length
+    if device.length != template.channel_length:
+        raise NetlistError(
+            f"{length_where}: device {name} has length {units.text(device.length)}, "
+            f"but every device is drawn {units.text(template.channel_length)} long"
+        )
+
+    # Keep bodies on their wells
+    kind, body = ("a p", "VPB") if device.model == template.pull_up_device else ("an n", "VNB")
+    if device.bulk != body:
+        raise NetlistError(f"{where}: device {name} is {kind} device, so its body must be {body}, not {device.bulk}")
+
+    # Fit the fingers between two taps
+    low, high = template.band_for(device.model)
+    copies = device.multiplier * device.fingers
+    columns = copies * -(-device.width // (high - low))
+    if columns > template.max_columns:
+        copy_words = "1 copy" if copies == 1 else f"{copies} copies"
+        need = "needs" if copies == 1 else "need"
+        raise NetlistError(
+            f"{where}: device {name}: {copy_words} of {units.text(device.width)} {need} {columns} columns, "
+            f"more than the {template.max_columns} that a cell between taps holds"
+        )
 
 
 def parse(text, source="netlist", template=None):
     template = template or template_module.load()
-    models = {
-        model.lower(): model
-        for model in (template.pass_device, template.restoring_device, template.pull_up_device)
-    }
 
     subckts = {}
     current = None
@@ -177,6 +227,11 @@ def parse(text, source="netlist", template=None):
                     raise NetlistError(f"{where}: .subckt {name} has a parameter {port!r}, not a port")
                 if ports.count(port) > 1:
                     raise NetlistError(f"{where}: .subckt {name} lists port {port} twice")
+                if not PLAIN_NAME.fullmatch(port):
+                    raise NetlistError(
+                        f"{where}: .subckt {name} has port {port!r}, which is not a plain name "
+                        "of letters, digits and underscores that starts with no digit"
+                    )
             current = {"name": name, "ports": tuple(ports), "devices": [], "seen": {}, "line": line}
             continue
 
@@ -186,7 +241,9 @@ def parse(text, source="netlist", template=None):
                 raise NetlistError(f"{where}: .ends without .subckt")
             if len(fields) > 2 or (len(fields) == 2 and fields[1].lower() != current["name"].lower()):
                 raise NetlistError(f"{where}: .ends does not match .subckt {current['name']}")
-            subckts[current["name"]] = Subckt(current["name"], current["ports"], tuple(current["devices"]))
+            subckt = Subckt(current["name"], current["ports"], tuple(current["devices"]), source, current["line"])
+            check_ports_used(subckt)
+            subckts[subckt.name] = subckt
             current = None
             continue
 
@@ -200,7 +257,7 @@ def parse(text, source="netlist", template=None):
         # Add a device
         if current is None:
             raise NetlistError(f"{where}: device {keyword} lies outside a .subckt")
-        device = parse_device(tokens, source, models)
+        device = parse_device(tokens, source, template)
         first = current["seen"].get(device.name.upper())
         if first is not None:
             raise NetlistError(f"{where}: device {device.name} already defined on line {first}")
@@ -212,11 +269,23 @@ def parse(text, source="netlist", template=None):
     return subckts
 
 
+def check_ports_used(subckt):
+    """Refuse a signal port that no drain, gate or source touches."""
+    touched = {net for device in subckt.devices for net in (device.drain, device.gate, device.source)}
+    for port in subckt.ports:
+        if port not in SUPPLIES and port not in touched:
+            raise NetlistError(
+                f"{subckt.source}:{subckt.line}: port {port} of {subckt.name} connects to no drain, gate or source"
+            )
+
+
 def read_text(path):
     try:
-        return Path(path).read_text()
+        return Path(path).read_text(encoding="utf-8")
     except OSError as exc:
         raise NetlistError(f"{path}: {exc.strerror}") from None
+    except UnicodeDecodeError as exc:
+        raise NetlistError(f"{path}: not UTF-8 text, byte {exc.start} is {exc.object[exc.start]:#04x}") from None
 
 
 def read_cdl(path, template=None):
@@ -289,6 +358,15 @@ def read_recipe(path):
 def check_recipe(recipe, subckt, template=None):
     source = recipe.source
     template = template or template_module.load()
+
+    # Require every supply
+    missing = [supply for supply in SUPPLIES if supply not in subckt.ports]
+    if missing:
+        raise NetlistError(
+            f"{subckt.source}:{subckt.line}: .subckt {subckt.name} lacks supply "
+            f"{'ports' if len(missing) > 1 else 'port'} {', '.join(missing)}; "
+            f"a logic cell has all of {', '.join(SUPPLIES)}"
+        )
 
     # Match pins to ports
     for pin in recipe.pins:

@@ -4,7 +4,7 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
-from . import units
+from . import kit, units
 from .errors import UnfoldError
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -64,6 +64,10 @@ SCHEMA = {
         "npc_space": "length",
     },
 }
+
+
+# Lengths that may be zero: coordinates rather than sizes
+COORDINATES = {("tracks", "x_origin"), ("tracks", "y_origin")}
 
 
 class TemplateError(UnfoldError):
@@ -164,6 +168,19 @@ class Template:
             return self.p_band_low, self.p_band_high
         raise TemplateError(f"device {model} has no band in template {self.name}")
 
+    @property
+    def max_columns(self):
+        """Most gate columns of a cell that fits between two taps.
+
+        Taps are one-site cells at most taps.pitch apart, so a cell is at most
+        tap_pitch - site_width wide. A cell of C columns is drawn
+        2 * side_margin + 2 * diff_contact_side + cut + gate_pitch * C wide,
+        rounded up to whole sites.
+        """
+        sites = (self.tap_pitch - self.site_width) // self.site_width
+        fixed = 2 * self.side_margin + 2 * self.diff_contact_side + self.cut
+        return max(0, (sites * self.site_width - fixed) // self.gate_pitch)
+
     def magic_type(self, model):
         try:
             return self.magic_types[model]
@@ -235,6 +252,8 @@ def parse(text, source="template"):
             kind = SCHEMA[table][key]
             field = FIELDS.get((table, key), key)
             values[field] = check_value(f"{source}: {table}.{key}", kind, value)
+            if kind == "length" and (table, key) not in COORDINATES and values[field] == 0:
+                raise TemplateError(f"{source}: {table}.{key}: {value} um is not a positive length")
     for table, entries in SCHEMA.items():
         for key in entries:
             if FIELDS.get((table, key), key) not in values:
@@ -270,6 +289,9 @@ def check_rows(template, source):
     for model in (template.pass_device, template.restoring_device, template.pull_up_device):
         if model not in template.magic_types:
             raise TemplateError(f"{source}: devices.magic has no type for {model}")
+    for model, name in template.magic_types.items():
+        if kit.magic_type(name) not in kit.MAGIC_DEVICE_TYPES:
+            raise TemplateError(f'{source}: devices.magic."{model}": {name} is not a Magic device type')
     for problem in channel_problems(template):
         raise TemplateError(f"{source}: {problem}")
 
@@ -301,7 +323,9 @@ def channel_problems(template):
 def load(name="unfold15t", folder=TEMPLATES):
     path = Path(folder) / f"{name}.toml"
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as exc:
         raise TemplateError(f"{path}: {exc.strerror}") from None
+    except UnicodeDecodeError as exc:
+        raise TemplateError(f"{path}: not UTF-8 text, byte {exc.start} is {exc.object[exc.start]:#04x}") from None
     return parse(text, str(path))
