@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass.magic import MagicError, check_log, empty_ports, finish
+from unfold_pass.magic import MagicError, check_log, check_ports, empty_ports, ext_ports, finish, lef_pins, tcl_word
 
 CASES = Path(__file__).resolve().parent / "cases" / "magic"
 
@@ -15,11 +15,11 @@ def read_case(name):
 
 def outputs(folder):
     return {
-        "mag": folder / "out" / "CELL.mag",
-        "lef": folder / "out" / "CELL.lef",
-        "gds": folder / "out" / "CELL.gds",
-        "lvs": folder / "out" / "CELL.lvs.spice",
-        "spice": folder / "out" / "CELL.spice",
+        "mag": "views/CELL.mag",
+        "lef": "views/CELL.lef",
+        "gds": "magic/CELL.gds",
+        "lvs": "magic/CELL.lvs.spice",
+        "spice": "magic/CELL.spice",
     }
 
 
@@ -96,3 +96,91 @@ def test_unset_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(MagicError, match="PDK_ROOT"):
         finish("CELL", [], tmp_path / "run", outputs(tmp_path), [], {})
+
+
+# Ports against the schematic
+SCHEMATIC = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_port_index_clash_stops():
+    # A schematic without VNB and VPB: port makeall numbers the bodies first
+    with pytest.raises(MagicError, match='two ports one index: Index 3 is used for ports "VNB" and "VPWR"'):
+        check_log(read_case("port_index.txt"))
+
+
+def test_ext_ports_in_index_order():
+    assert ext_ports(read_case("ports_in_order.ext")) == SCHEMATIC
+    check_ports("INV_8", SCHEMATIC, ext_ports(read_case("ports_in_order.ext")), "INV_8.ext")
+
+
+def test_missing_ext_port_fails():
+    found = ext_ports(read_case("missing_port.ext"))
+    assert found == SCHEMATIC[:-1]
+    with pytest.raises(MagicError, match="are A VGND VNB VPB VPWR, not the schematic's A VGND VNB VPB VPWR Y"):
+        check_ports("INV_8", SCHEMATIC, found, "INV_8.ext")
+
+
+def test_reordered_ports_fail():
+    with pytest.raises(MagicError, match="not the schematic's"):
+        check_ports("INV_8", SCHEMATIC, ["VGND", "A", "VNB", "VPB", "VPWR", "Y"], "INV_8.lef")
+
+
+def test_shared_ext_index_fails():
+    with pytest.raises(MagicError, match="share an index"):
+        ext_ports(read_case("port_index.ext"))
+
+
+def test_garbled_ext_port_fails():
+    with pytest.raises(MagicError, match='unreadable port line: port "A" one'):
+        ext_ports(read_case("garbled_port.ext"))
+
+
+def test_lef_without_schematic_pins_fails():
+    # The same schematic's LEF lost VPWR and Y
+    pins = lef_pins(read_case("port_index.lef"))
+    assert pins == ["A", "VGND", "VNB", "VPB"]
+    with pytest.raises(MagicError, match="not the schematic's A VGND VPWR Y"):
+        check_ports("NOBODY", ["A", "VGND", "VPWR", "Y"], pins, "NOBODY.lef")
+
+
+# Early stops
+def test_early_stop_names_log_and_errors():
+    log = read_case("no_end.txt") + 'Error parsing "finish.tcl": invalid command name "bogus"\n'
+    with pytest.raises(MagicError) as caught:
+        check_log(log, "build/run/INV_8/magic.log")
+    message = str(caught.value)
+    print(message)
+    assert "Last lines of build/run/INV_8/magic.log" in message
+    assert 'invalid command name "bogus"' in message
+
+
+def test_early_stop_without_error_lines():
+    with pytest.raises(MagicError) as caught:
+        check_log(read_case("no_end.txt"))
+    assert "Generating LEF output build/lef/INV_8.lef" in str(caught.value)
+
+
+def test_empty_log():
+    with pytest.raises(MagicError, match="the log is empty"):
+        check_log("")
+
+
+# Words of the script
+@pytest.mark.parametrize(
+    "text, word",
+    [
+        ("views/INV_8.lef", "views/INV_8.lef"),
+        ("a b/c", "a\\ b/c"),
+        ("X Y", "X\\ Y"),
+        ("[pwd]", "\\[pwd\\]"),
+        ("$x;{y}", '\\$x\\;\\{y\\}'),
+    ],
+)
+def test_tcl_word(text, word):
+    assert tcl_word(text) == word
+
+
+@pytest.mark.parametrize("text", ["", "a\nb"], ids=["empty", "newline"])
+def test_tcl_word_refused(text):
+    with pytest.raises(MagicError, match="one word"):
+        tcl_word(text)

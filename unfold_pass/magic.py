@@ -12,6 +12,19 @@ END_MARK = "UNFOLD_SCRIPT_END"
 COUNT_MARK = "UNFOLD_DRC_COUNT"
 SECONDS = 300
 
+# Lines of Magic's log that stop a build
+STOPS = [
+    (re.compile(r"Moving label"), "Magic moved a label"),
+    (re.compile(r"^Index \d+ is used for ports"), "Magic gave two ports one index"),
+]
+
+# Lines of Magic's log that tell why a script stopped
+ERROR_LINE = re.compile(r"error|invalid|unknown|cannot|can't|couldn't|no such", re.IGNORECASE)
+ERROR_LINES = 5
+
+# Characters that Tcl reads as more than a letter of a word
+TCL_SPECIAL = set(' \t\\$[]{}";')
+
 
 class MagicError(UnfoldError):
     pass
@@ -28,15 +41,29 @@ def magicrc():
     return path
 
 
+def tcl_word(text):
+    """One Tcl word holding text as it is."""
+    text = str(text)
+    if not text or "\n" in text or "\r" in text:
+        raise MagicError(f"{text!r} cannot be written as one word of Magic's script")
+    return "".join("\\" + character if character in TCL_SPECIAL else character for character in text)
+
+
 def script(name, ports, lef_properties, outputs):
-    """The five steps: ports, DRC, extraction, LEF and GDS, save."""
-    lines = [f"load {name}", "select top cell", "port makeall"]
+    """The five steps: ports, DRC, extraction, LEF and GDS, save.
+
+    Every output is named relative to the run folder, because Magic's save
+    splits a path at its spaces.
+    """
+    word = {key: tcl_word(path) for key, path in outputs.items()}
+    lines = [f"load {tcl_word(name)}", "select top cell", "port makeall"]
 
     # Ports in schematic order
     for index, (port, direction, use) in enumerate(ports, start=1):
+        port = tcl_word(port)
         lines.append(f"port {port} index {index}")
-        lines.append(f"port {port} class {direction}")
-        lines.append(f"port {port} use {use}")
+        lines.append(f"port {port} class {tcl_word(direction)}")
+        lines.append(f"port {port} use {tcl_word(use)}")
 
     # Full DRC count
     lines += [
@@ -50,18 +77,18 @@ def script(name, ports, lef_properties, outputs):
     lines += [
         "extract all",
         "ext2spice lvs",
-        f"ext2spice -o {outputs['lvs']}",
+        f"ext2spice -o {word['lvs']}",
         "ext2spice cthresh 0",
-        f"ext2spice -o {outputs['spice']}",
+        f"ext2spice -o {word['spice']}",
     ]
 
     # Abstract and stream
     for key, value in lef_properties.items():
-        lines.append(f"property {key} {{{value}}}")
+        lines.append(f"property {tcl_word(key)} {tcl_word(value)}")
     lines += [
-        f"lef write {outputs['lef']}",
-        f"gds write {outputs['gds']}",
-        f"save {outputs['mag']}",
+        f"lef write {word['lef']}",
+        f"gds write {word['gds']}",
+        f"save {word['mag']}",
         f'puts "{END_MARK}"',
         "quit -noprompt",
     ]
@@ -95,22 +122,63 @@ def empty_ports(ext_text):
     return sorted(empty)
 
 
-def check_log(log):
-    moved = [line for line in log.splitlines() if "Moving label" in line]
-    if moved:
-        raise MagicError("Magic moved a label: " + moved[0].strip())
+def ext_ports(ext_text):
+    """Port names of the top cell's .ext, in index order."""
+    ports = []
+    for line in ext_text.splitlines():
+        if not line.startswith("port "):
+            continue
+        match = re.fullmatch(r'port "([^"]+)" (\d+) (-?\d+ ){4}\S+', line)
+        if not match:
+            raise MagicError(f"unreadable port line: {line}")
+        ports.append((int(match.group(2)), match.group(1)))
+    indices = [index for index, _ in ports]
+    if len(set(indices)) != len(indices):
+        raise MagicError("two ports of the .ext share an index")
+    return [port for _, port in sorted(ports)]
+
+
+def lef_pins(lef_text):
+    """Pin names of a LEF macro, in file order."""
+    return re.findall(r"^\s*PIN\s+(\S+)\s*$", lef_text, re.MULTILINE)
+
+
+def check_ports(name, wanted, found, where):
+    if found != wanted:
+        raise MagicError(
+            f"ports of {name} in {where} are {' '.join(found) or 'none'}, "
+            f"not the schematic's {' '.join(wanted)}"
+        )
+
+
+def error_lines(log):
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    errors = [line for line in lines if ERROR_LINE.search(line)]
+    return (errors or lines)[-ERROR_LINES:]
+
+
+def check_log(log, path="magic.log"):
+    for pattern, what in STOPS:
+        stopped = [line for line in log.splitlines() if pattern.search(line)]
+        if stopped:
+            raise MagicError(f"{what}: {stopped[0].strip()} (see {path})")
     if END_MARK not in log:
-        raise MagicError("Magic stopped before the end of the script")
+        last = "\n  ".join(error_lines(log)) or "(the log is empty)"
+        raise MagicError(f"Magic stopped before the end of the script. Last lines of {path}:\n  {last}")
     match = re.search(rf"^{COUNT_MARK} (\d+)\s*$", log, re.MULTILINE)
     if not match:
-        raise MagicError("Magic's log has no DRC count")
+        raise MagicError(f"{path} has no DRC count")
     return int(match.group(1))
 
 
 def finish(name, sources, run_folder, outputs, ports, lef_properties, magic="magic"):
-    """Run Magic on written .mag files and check what it left."""
+    """Run Magic on written .mag files in the run folder and check what it left.
+
+    Outputs are paths relative to the run folder.
+    """
     if shutil.which(magic) is None:
         raise MagicError(f"{magic} is not on the PATH")
+    rcfile = magicrc()
     run_folder = Path(run_folder)
     if run_folder.exists():
         shutil.rmtree(run_folder)
@@ -118,12 +186,12 @@ def finish(name, sources, run_folder, outputs, ports, lef_properties, magic="mag
     for source in sources:
         shutil.copy(source, run_folder)
     for path in outputs.values():
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-    absolute = {key: str(Path(path).resolve()) for key, path in outputs.items()}
-    (run_folder / "finish.tcl").write_text(script(name, ports, lef_properties, absolute))
+        (run_folder / path).parent.mkdir(parents=True, exist_ok=True)
+    (run_folder / "finish.tcl").write_text(script(name, ports, lef_properties, outputs))
 
     # Run in batch
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), "finish.tcl"]
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "finish.tcl"]
+    log_path = run_folder / "magic.log"
     try:
         result = subprocess.run(
             command, cwd=run_folder, capture_output=True, text=True, timeout=SECONDS, stdin=subprocess.DEVNULL
@@ -131,17 +199,23 @@ def finish(name, sources, run_folder, outputs, ports, lef_properties, magic="mag
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic did not finish {name} within {SECONDS} s") from None
     log = result.stdout + result.stderr
-    (run_folder / "magic.log").write_text(log)
+    log_path.write_text(log)
 
     # Judge the run, not the design
-    count = check_log(log)
+    count = check_log(log, log_path)
     ext = run_folder / f"{name}.ext"
     if not ext.is_file():
-        raise MagicError(f"Magic wrote no {ext.name}")
-    empty = empty_ports(ext.read_text())
+        raise MagicError(f"Magic wrote no {ext}")
+    ext_text = ext.read_text()
+    empty = empty_ports(ext_text)
     if empty:
         raise MagicError(f"port {', '.join(empty)} of {name} has no area in {ext.name}: its label lies over shapes of a subcell only")
-    for key, path in absolute.items():
-        if not Path(path).is_file():
-            raise MagicError(f"Magic wrote no {key} file {path}")
+    for key, path in outputs.items():
+        if not (run_folder / path).is_file():
+            raise MagicError(f"Magic wrote no {key} file {run_folder / path}")
+
+    # Compare ports with the schematic
+    wanted = [port for port, _, _ in ports]
+    check_ports(name, wanted, ext_ports(ext_text), ext)
+    check_ports(name, wanted, lef_pins((run_folder / outputs["lef"]).read_text()), run_folder / outputs["lef"])
     return count
