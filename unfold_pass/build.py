@@ -1,5 +1,9 @@
 # Cell build
 
+import contextlib
+import fcntl
+import os
+import re
 import shutil
 from pathlib import Path
 
@@ -7,6 +11,19 @@ from . import fold, implants, layout, magfile, magic, netlist, place
 from .errors import UnfoldError
 from .netlist import SUPPLIES
 from .template import load
+
+# Names that Magic's Tcl, LEF and GDS all take as they are
+CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
+
+# Views of a cell, as named inside its run folder
+VIEWS = {"mag": "views/{name}.mag", "lef": "views/{name}.lef", "gds": "views/{name}.gds"}
+MAGIC_OUTPUTS = {
+    "mag": "views/{name}.mag",
+    "lef": "views/{name}.lef",
+    "gds": "magic/{name}.gds",
+    "lvs": "magic/{name}.lvs.spice",
+    "spice": "magic/{name}.spice",
+}
 
 
 class BuildError(UnfoldError):
@@ -17,11 +34,10 @@ def paths(name, build):
     build = Path(build)
     return {
         "run": build / "run" / name,
+        "lock": build / "run" / f"{name}.lock",
+        "written": build / "run" / f"{name}.written",
         "mag": build / "mag" / f"{name}.mag",
         "lef": build / "lef" / f"{name}.lef",
-        "magic_gds": build / "run" / name / "magic" / f"{name}.gds",
-        "lvs": build / "run" / name / "magic" / f"{name}.lvs.spice",
-        "spice": build / "run" / name / "magic" / f"{name}.spice",
         "gds": build / "gds" / f"{name}.gds",
     }
 
@@ -60,17 +76,49 @@ def draw(name, template, cells):
     return cell, ports(subckt, recipe)
 
 
-def build(name, build_folder="build", cells="cells", magic_command="magic"):
-    """Write the cell, finish it in Magic and add the implants."""
-    template = load()
+def check_name(name):
+    if not CELL_NAME.fullmatch(name):
+        raise BuildError(f"cell name {name!r} must hold letters, digits and underscores only")
+
+
+@contextlib.contextmanager
+def locked(path, name):
+    """Hold the cell's lock for one build; the kernel drops it when the process ends."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise BuildError(f"{name} is being built by another process (lock {path})") from None
+        yield
+
+
+def build(name, build_folder="build", cells="cells", magic_command="magic", template=None):
+    """Write the cell, finish it in Magic, add the implants and move the views into place.
+
+    A build that fails or is stopped leaves no view of the cell, because the old
+    views are removed first and the new ones move in only once every step passed.
+    """
+    check_name(name)
+    template = template or load()
+    where = paths(name, build_folder)
+    try:
+        with locked(where["lock"], name):
+            for key in VIEWS:
+                where[key].unlink(missing_ok=True)
+            return build_views(name, where, template, cells, magic_command)
+    except OSError as exc:
+        raise BuildError(f"{name}: {exc.filename or where['run']}: {exc.strerror}") from None
+
+
+def build_views(name, where, template, cells, magic_command):
     try:
         cell, port_list = draw(name, template, cells)
     except UnfoldError as exc:
         raise BuildError(f"{name}: {exc}") from None
-    where = paths(name, build_folder)
 
     # Write the cell and its frame
-    written = where["run"].parent / f"{name}.written"
+    written = where["written"]
     if written.exists():
         shutil.rmtree(written)
     written.mkdir(parents=True)
@@ -81,17 +129,25 @@ def build(name, build_folder="build", cells="cells", magic_command="magic"):
         path = written / f"{item.name}.mag"
         path.write_text(magfile.write(item))
         sources.append(path)
-    where["mag"].parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(sources[1], where["mag"].parent)
 
     # Finish in Magic
     lef_class = "CORE WELLTAP" if name == template.tap_cell else "CORE"
     properties = {"LEFclass": lef_class, "LEFsite": template.name, "LEFsymmetry": "X Y"}
-    outputs = {key: where[key] for key in ("mag", "lef", "lvs", "spice")}
-    outputs["gds"] = where["magic_gds"]
+    outputs = {key: path.format(name=name) for key, path in MAGIC_OUTPUTS.items()}
     count = magic.finish(name, sources, where["run"], outputs, port_list, properties, magic_command)
 
     # Add implants
-    implants.add(where["magic_gds"], where["gds"], name, template, tap=name == template.tap_cell)
-    (where["run"] / "drc_full.txt").write_text(f"{count}\n")
+    run = where["run"]
+    views = {key: run / path.format(name=name) for key, path in VIEWS.items()}
+    implants.add(run / outputs["gds"], views["gds"], name, template, tap=name == template.tap_cell)
+    (run / "drc_full.txt").write_text(f"{count}\n")
+
+    # Move the views into place, the shared frame first
+    frame_target = where["mag"].parent / sources[1].name
+    frame_target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(sources[1], run / "views" / sources[1].name)
+    os.replace(run / "views" / sources[1].name, frame_target)
+    for key, path in views.items():
+        where[key].parent.mkdir(parents=True, exist_ok=True)
+        os.replace(path, where[key])
     return count

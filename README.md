@@ -53,7 +53,17 @@ The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, and wri
 | `build/lef/INV_8.lef` | the LEF abstract |
 | `build/gds/INV_8.gds` | the finished GDS with the template's implants, which sign-off judges |
 
-It prints the count of Magic's `drc(full)` check, keeps it in `build/run/INV_8/drc_full.txt`, and stops with an error when Magic moves a label, when a port of the cell has no shapes of its own, or when Magic does not reach the end of its script. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
+It prints the count of Magic's `drc(full)` check and keeps it in `build/run/INV_8/drc_full.txt`. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
+
+The build removes the cell's three views before it starts and moves the new ones in from the run folder only after every step has passed, so a build that fails or is stopped leaves no view of that cell. A second build of the same cell while one runs is refused (the lock is `build/run/INV_8.lock`). A cell name may hold letters, digits and underscores only.
+
+The build stops with a message when:
+
+- the schematic or recipe asks for something that the template cannot draw (see below),
+- Magic moves a label or gives two ports one index,
+- a port of the cell has no shapes of its own,
+- the ports of the cell's `.ext` file or LEF differ from the schematic's, in name or order,
+- Magic does not reach the end of its script, in which case the message gives the last error lines of `build/run/INV_8/magic.log`.
 
 `make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
 
