@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11) and of the cases from the second review of the plan (S1 to S5), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14) and of the cases found while building (B1 to B6), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -134,3 +134,37 @@ These cases were found by reading the plan and the specification. Each one that 
      - Switching energy counted from the supply alone misses the charge that pass inputs supply, held inputs too.
      - Energy is integrated over the supply and every input source, less leakage, the load's C V squared and the switching pin's own charge.
      - Held. A transmission-gate 2:1 mux on the schematic at tt, 25 C and 1.8 V, with A0 low, A1 high and S rising: the supply gave 263.0 fJ, A1 23.0 fJ and S 5.0 fJ, so a count of the supply alone misses 9.6% of the 291.1 fJ. The characteriser is a later part (``todo:energy``).
+
+Found after the first cells
+---------------------------
+
+These cases were shown by runs on the first landed cells. Each one that needs a test has a case in ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R12
+     - With all 14 cells listed in the sign-off configuration, the 12 unbuilt ones give error items, and signoff judges a fault only in a check whose clean run has none, so ``magscale_header`` was caught in its copy yet counted as missed.
+     - ``[library] cells`` names the built cells only. Each unbuilt cell is a ``todo:cell:NAME`` row of ``signoff/pending``.
+     - signoff ``faults`` (``magscale_header`` passes).
+   * - R13
+     - Row cells carried LEF ``SYMMETRY Y`` only, and OpenROAD's detailed placer moved such a cell out of a flipped (MX) row.
+     - Every row cell and TAP is written with ``SYMMETRY X Y``. The site keeps ``SYMMETRY Y``.
+     - ``tests/test_rows.py`` places INV_8 and TAP in R0 and MX rows. With the committed LEF nothing moves. A copy with ``SYMMETRY Y`` moves all three MX-row instances to R0 rows.
+   * - R14
+     - A schematic without body ports built with exit 0 into a LEF that had lost VPWR and Y, because Magic gave two ports one index. Other lengths and swapped bodies were drawn as the template's, an unused port vanished, ``m=2000`` drew a 5.5 mm cell, and ``w=1e12`` ended in a MemoryError.
+     - The reader refuses each of these with the file and line. The driver stops on Magic's "Index N is used for ports" line and compares the ports of the cell's own ``.ext`` file and LEF with the schematic's, in order.
+     - ``tests/test_netlist.py``, ``tests/test_magic.py`` and their cases.
+   * - B5
+     - A build that failed after Magic left this run's LEF and ``.mag`` beside the previous GDS, and signoff's ``lvs`` and ``lef`` passed on the old GDS. Two builds of one cell at once made the first fail.
+     - A build removes the cell's views first and moves the new ones in from its run folder only after every step has passed. A lock refuses a second build of the same cell.
+     - ``tests/test_build.py``: a failing step after Magic, a failing implant step and a build killed inside Magic each leave no view; a held lock refuses the build.
+   * - B6
+     - Cell names and paths went into Magic's Tcl unquoted, so ``INV[pwd]`` ran Tcl's ``pwd``. A zero pitch in the rule table, a binary schematic and an unknown Magic type ended in tracebacks.
+     - Cell names hold letters, digits and underscores only, and are checked before Magic starts. Every word of the script is quoted, and every output is named relative to the run folder, because Magic's ``save`` splits a path at its spaces. The loader and reader turn the other cases into messages.
+     - ``tests/test_build.py`` (a build under a path with a space, refused names), ``tests/test_template.py`` and ``tests/test_netlist.py``.

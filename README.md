@@ -19,14 +19,18 @@ The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD and the sign-
 
 The project is signed off by `signoff`, a tool that the project needs and does not contain. Run it through `make check`, which puts the project's environment first on the PATH, because the planted faults rebuild a patched copy with `unfold-pass`. It reads `signoff/unfold.toml`, which includes the locked specification `signoff/unfold.limits.toml`, and judges DRC, abutment, LVS, extraction, LEF, originality, the benches and the planted faults. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The library is not released while that list holds a row.
 
+`[library] cells` in `signoff/unfold.toml` names only the cells that `make` builds, because signoff judges a planted fault only in a check whose clean run has no error item. A cell joins that list in the change that draws it. Until then it stands in `signoff/pending` as `todo:cell:NAME`.
+
 ## Cells
 
 | Cell | Function | Sites | Status |
 |---|---|---|---|
 | INV_8 | Y = !A | 8 | drawn |
 | TAP | n tap to VPWR, p tap to VGND | 1 | drawn |
-| MUX2_4, XOR2_4, GDIAND2_4 | central pass and GDI cells | | listed in `signoff/pending` |
-| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | listed in `signoff/pending` |
+| MUX2_4, XOR2_4, GDIAND2_4 | central pass and GDI cells | | `todo:cell:NAME` in `signoff/pending` |
+| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | `todo:cell:NAME` in `signoff/pending` |
+
+Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's detailed placer keeps it in a flipped (MX) row. The site keeps `SYMMETRY Y`.
 
 ## Results
 
@@ -59,13 +63,29 @@ The build removes the cell's three views before it starts and moves the new ones
 
 The build stops with a message when:
 
-- the schematic or recipe asks for something that the template cannot draw (see below),
+- the schematic or recipe asks for something that the template cannot draw (see "What a schematic may hold"),
 - Magic moves a label or gives two ports one index,
 - a port of the cell has no shapes of its own,
 - the ports of the cell's `.ext` file or LEF differ from the schematic's, in name or order,
 - Magic does not reach the end of its script, in which case the message gives the last error lines of `build/run/INV_8/magic.log`.
 
 `make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
+
+## What a schematic may hold
+
+The reader refuses, with the file and line, a schematic or recipe that the template cannot draw as written:
+
+| Refused | Why |
+|---|---|
+| a logic cell without all four supplies VGND, VNB, VPB and VPWR | the template draws exactly these rails and bodies |
+| a port name other than letters, digits and underscores, or one starting with a digit | port names go into Magic's script and the LEF |
+| a signal port that no drain, gate or source touches | Magic drops such a port from the LEF |
+| a channel length other than 0.15 um | every gate is drawn 0.15 um long |
+| an n device whose body is not VNB, or a p device whose body is not VPB | bodies are the wells that the taps tie |
+| a device, or a whole row, that needs more than 57 columns | a cell must fit between two taps 28 um apart |
+| a file that is not UTF-8 text | |
+
+The rule table's loader refuses a zero length (except the track origins), and a Magic type in `devices.magic` that is not a transistor type which the writer draws.
 
 ## Template
 
