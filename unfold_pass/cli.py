@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import build
+from . import build, study
 from .errors import UnfoldError
 
 
@@ -13,7 +13,18 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="build cells into build/")
     build_parser.add_argument("names", nargs="+", metavar="NAME")
     build_parser.add_argument("--build", default="build", help="build folder")
+    place_parser = commands.add_parser("place", help="place a schematic with the Euler and the exact placer")
+    place_parser.add_argument("file", metavar="FILE.cdl")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "place":
+        try:
+            study.report(arguments.file)
+        except UnfoldError as exc:
+            sys.stdout.flush()
+            print(f"unfold-pass: {exc}", file=sys.stderr)
+            return 1
+        return 0
 
     if arguments.command == "build":
         for name in arguments.names:
