@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := INV_8 TAP
 BUILD := build
 
-.PHONY: all cells views check test signoff clean
+.PHONY: all cells views check test signoff study clean
 
 all: cells
 
@@ -36,6 +36,10 @@ signoff: $(VENV)/bin/unfold-pass
 	signoff run signoff/unfold.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
+
+# Compare the Euler placer with the exact placer
+study: $(VENV)/bin/unfold-pass
+	$(PYTHON) -m unfold_pass.study
 
 clean:
 	rm -rf $(BUILD)
