@@ -7,7 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
-from . import fold, implants, layout, magfile, magic, netlist, place
+from . import implants, layout, magfile, magic, netlist, place
 from .errors import UnfoldError
 from .netlist import SUPPLIES
 from .template import load
@@ -18,8 +18,8 @@ CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
 # Views of a cell, as named inside its run folder
 VIEWS = {"mag": "views/{name}.mag", "lef": "views/{name}.lef", "gds": "views/{name}.gds"}
 MAGIC_OUTPUTS = {
-    "mag": "views/{name}.mag",
-    "lef": "views/{name}.lef",
+    "mag": VIEWS["mag"],
+    "lef": VIEWS["lef"],
     "gds": "magic/{name}.gds",
     "lvs": "magic/{name}.lvs.spice",
     "spice": "magic/{name}.spice",
@@ -67,12 +67,9 @@ def draw(name, template, cells):
     recipe = netlist.read_recipe(recipe_path)
     netlist.check_recipe(recipe, subckt, template)
 
-    # Fold and pair n and p fingers by column
-    n_fingers, p_fingers = [], []
-    for device in subckt.devices:
-        fingers = fold.fold_device(device, template)
-        (p_fingers if device.model == template.pull_up_device else n_fingers).extend(fingers)
-    cell = layout.inverter(template, name, place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
+    # Fold and place along Euler trails
+    placement, _ = place.place_cell(subckt, recipe, template, placer="euler")
+    cell = layout.inverter(template, name, placement, "VGND", "VPWR")
     return cell, ports(subckt, recipe)
 
 
