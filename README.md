@@ -71,6 +71,16 @@ The build stops with a message when:
 
 `make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
 
+## Placing a netlist
+
+```
+unfold-pass place tests/cases/placement/mux2_tg/mux2_tg.cdl
+```
+
+The command folds the devices of any CDL file, with the `recipe.toml` beside it or none, and prints the column order of the n and p rows from the Euler placer and the exact placer with the number of diffusion breaks of each. Without a recipe, n and p fingers on one gate are partners. The exact placer takes cells of up to 14 columns. The builds use the Euler placer.
+
+`make study` runs both placers on the library's cells and the 20 netlists of `tests/cases/placement/`, writes `doc/placement_study.rst` and prints the share of cells where the Euler placer reaches the exact score. It fails when that share is under 80% or when the `miss:placer:NAME` rows of `signoff/pending` do not list exactly the cells that miss. CI does not run it. The last run placed 21 cells, and the Euler placer matched the exact score on 20 (95%). The miss is `mux4_tg`, with 14 breaks against 13.
+
 ## What a schematic may hold
 
 The reader refuses, with the file and line, a schematic or recipe that the template cannot draw as written:
