@@ -27,13 +27,29 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def run_bench(folder, bench, cell, kit=False):
+def kit_section(process):
+    """Lines of the kit's combined library for one process, inlined as signoff writes them.
+
+    ngspice takes several seconds to find a section with .lib, and a second or two to
+    read the same files included one by one.
+    """
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    text = (combined / "sky130.lib.spice").read_text()
+    section = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}$", text, re.MULTILINE | re.DOTALL).group(1)
+    lines = []
+    for line in section.splitlines():
+        if line.startswith(".include "):
+            line = f".include {combined / line.split()[1]}"
+        lines.append(line)
+    return lines
+
+
+def run_bench(folder, bench, cell, kit=False, process="tt", vdd=VDD, temp=25):
     # Build the deck as signoff does
     header = [f"* {bench} on {cell.stem}"]
     if kit:
-        library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        header.append(f".lib {library} tt")
-    header += [".temp 25", f".param vdd={VDD}", f".include {cell}"]
+        header += kit_section(process)
+    header += [f".temp {temp}", f".param vdd={vdd}", f".include {cell}"]
     body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
     (folder / "deck.sp").write_text("\n".join(header + body) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -169,10 +185,14 @@ def test_stuck_output_fails_levels(tmp_path):
     assert figures["settle_ns"][1] > 19
 
 
-# Missing cell fails both benches
-@pytest.mark.parametrize("bench", ["skew_INV_8", "levels_INV_8"])
+# Missing cell fails every bench
+@pytest.mark.parametrize(
+    "bench",
+    [f"{kind}_{cell}" for cell in ("INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4") for kind in ("skew", "levels")],
+)
 def test_missing_cell_fails(tmp_path, bench):
-    result, figures = run_bench(tmp_path, bench, CASES / "absent_INV_8.cdl")
+    cell = bench.split("_", 1)[1]
+    result, figures = run_bench(tmp_path, bench, CASES / f"absent_{cell}.cdl")
     assert result.returncode != 0
     assert not figures
 
@@ -183,3 +203,162 @@ def test_buffer_fails_skew(tmp_path):
     assert result.returncode != 0
     assert "Error: Y does not invert A" in result.stdout
     assert "ratio" not in figures
+
+
+# Cells of several inputs. Each stand-in delays one input by LATE through a matched
+# line, so that its arcs differ from the others'.
+CELL_LOAD = 80e-15
+LATE = 100e-12
+STEP = 50e-9
+CELLS = {
+    "MUX2_4": {
+        "function": lambda bits: bits["a1"] if bits["s"] else bits["a0"],
+        "inputs": ("a0", "a1", "s"),
+        "late": "s",
+        "arcs": ("a0", "a1", "s", "s"),
+    },
+    "XOR2_4": {
+        "function": lambda bits: bits["a"] ^ bits["b"],
+        "inputs": ("a", "b"),
+        "late": "b",
+        "arcs": ("a", "a", "b", "b"),
+    },
+    "GDIAND2_4": {
+        "function": lambda bits: bits["a"] & bits["b"],
+        "inputs": ("a", "b"),
+        "late": "b",
+        "arcs": ("a", "b"),
+    },
+}
+OHMS = {"slow_rise": (2e3, 1e3), "slow_fall": (1e3, 2e3)}
+
+
+def walk(cell):
+    """Vectors and changed inputs of each levels step, read from the deck's step list."""
+    text = (BENCHES / f"levels_{cell}.sp").read_text()
+    changes = re.search(r"^foreach input (.+)$", text, re.MULTILINE).group(1).split()
+    expected = [int(value) for value in re.search(r"^compose expected values (.+)$", text, re.MULTILINE).group(1).split()]
+    bits = {name: 0 for name in CELLS[cell]["inputs"]}
+    steps = []
+    for name in changes:
+        before = dict(bits)
+        bits[name] ^= 1
+        steps.append((name, before, dict(bits)))
+    return steps, expected
+
+
+# Step list of each levels bench
+@pytest.mark.parametrize("cell", CELLS)
+def test_levels_walk(cell):
+    steps, expected = walk(cell)
+    inputs = CELLS[cell]["inputs"]
+
+    # Every vector is left once by every single-input change
+    changes = {(tuple(before.values()), name) for name, before, _ in steps}
+    assert len(steps) == len(inputs) * 2 ** len(inputs)
+    assert len(changes) == len(steps)
+    print(f"{cell}: {len(steps)} steps, each change of each vector once")
+
+    # The deck's levels follow the function
+    function = CELLS[cell]["function"]
+    assert expected == [function(after) for _, _, after in steps]
+
+
+# Arcs of ideal cells against the hand calculation, in both orders of rise and fall
+@pytest.mark.parametrize("variant", OHMS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_skew_arcs(tmp_path, cell, variant):
+    result, figures = run_bench(tmp_path, f"skew_{cell}", CASES / f"{variant}_{cell}.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # Compare every arc with the hand calculation
+    rise_ohms, fall_ohms = OHMS[variant]
+    rise_ps, fall_ps = [], []
+    for name in CELLS[cell]["arcs"]:
+        late = LATE if name == CELLS[cell]["late"] else 0
+        rise_ps.append((swing_time(0.5, rise_ohms * CELL_LOAD) + late) * 1e12)
+        fall_ps.append((swing_time(0.5, fall_ohms * CELL_LOAD) + late) * 1e12)
+    print(f"hand: tplh_ps {rise_ps}, tphl_ps {fall_ps}")
+    assert figures["tplh_ps"] == [pytest.approx(value, rel=0.02) for value in rise_ps]
+    assert figures["tphl_ps"] == [pytest.approx(value, rel=0.02) for value in fall_ps]
+    ratios = [rise / fall for rise, fall in zip(rise_ps, fall_ps)]
+    assert figures["ratio"] == [pytest.approx(value, rel=0.01) for value in ratios]
+
+
+# Settle times of ideal cells against the hand calculation, in both orders
+@pytest.mark.parametrize("variant", OHMS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_levels_settle(tmp_path, cell, variant):
+    result, figures = run_bench(tmp_path, f"levels_{cell}", CASES / f"{variant}_{cell}.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # Settle only where X changes, from the 50% point of the input that moved
+    steps, _ = walk(cell)
+    function = CELLS[cell]["function"]
+    rise_ohms, fall_ohms = OHMS[variant]
+    settle_ns = []
+    for name, before, after in steps:
+        late = LATE if name == CELLS[cell]["late"] else 0
+        old, new = function(before), function(after)
+        if old == new:
+            settle_ns.append(0)
+        else:
+            ohms = rise_ohms if new else fall_ohms
+            settle_ns.append((swing_time(0.9, ohms * CELL_LOAD) + late) * 1e9)
+    print(f"hand: settle_ns {settle_ns}")
+    assert figures["settle_ns"] == [pytest.approx(value, rel=0.02, abs=1e-3) for value in settle_ns]
+    assert figures["level_pct"] == [pytest.approx(0, abs=0.1)] * len(steps)
+    assert all(abs(current) < 1e-3 for current in figures["static_ua"])
+
+
+# Level and static current of a weak, leaky cell in each settled state
+@pytest.mark.parametrize("cell", CELLS)
+def test_levels_leaky(tmp_path, cell):
+    result, figures = run_bench(tmp_path, f"levels_{cell}", CASES / f"leaky_{cell}.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # A high X is 5% short of its rail and draws 0.95 * VDD / 1.8 Mohm
+    _, expected = walk(cell)
+    microamps = 0.95 * VDD / 1.8e6 * 1e6
+    assert figures["level_pct"] == [pytest.approx(5 * high, abs=0.05) for high in expected]
+    assert figures["static_ua"] == [pytest.approx(microamps * high, rel=0.01, abs=1e-3) for high in expected]
+
+
+# Stuck output fails the skew bench and the levels rows
+@pytest.mark.parametrize("cell", CELLS)
+def test_stuck_multi(tmp_path, cell):
+    (tmp_path / "skew").mkdir()
+    (tmp_path / "levels").mkdir()
+    result, figures = run_bench(tmp_path / "skew", f"skew_{cell}", CASES / f"stuck_{cell}.cdl")
+    assert result.returncode != 0
+    assert re.search(r"^Error: ", result.stdout, re.MULTILINE)
+    assert "ratio" not in figures
+
+    # Every step that wants a high X misses by the whole supply and never settles
+    result, figures = run_bench(tmp_path / "levels", f"levels_{cell}", CASES / f"stuck_{cell}.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, expected = walk(cell)
+    assert figures["level_pct"] == [pytest.approx(100 * high, abs=0.01) for high in expected]
+    assert all(settle > 49 for settle, high in zip(figures["settle_ns"], expected) if high)
+
+
+# Wrong sense fails the skew bench
+def test_xnor_fails_skew(tmp_path):
+    result, figures = run_bench(tmp_path, "skew_XOR2_4", CASES / "inverted_XOR2_4.cdl")
+    assert result.returncode != 0
+    assert "Error: X does not follow a in arc 0" in result.stdout
+    assert "ratio" not in figures
+
+
+# Drifting GDI node of an unrestored stage at ss, 1.60 V and -40 C
+def test_levels_drift(tmp_path):
+    result, figures = run_bench(
+        tmp_path, "levels_GDIAND2_4", CASES / "unrestored_GDIAND2_4.cdl", kit=True, process="ss", vdd=1.6, temp=-40,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # The p device passes the low after A falls with B high, and X settles late
+    steps, _ = walk("GDIAND2_4")
+    [index] = [index for index, (name, before, _) in enumerate(steps) if name == "a" and before == {"a": 1, "b": 1}]
+    print(f"step {index}: settle_ns {figures['settle_ns'][index]}")
+    assert figures["settle_ns"][index] > 10

@@ -1,0 +1,11 @@
+* ideal XOR2_4 with its high level at 95% of VPWR and a leak that follows X
+.subckt XOR2_4 A B VGND VNB VPB VPWR X
+* delay B through a matched line
+T1 B VGND late VGND Z0=1k TD=100p
+R1 late VGND 1k
+* drive X towards A ^ B, 5% short of VPWR
+B1 target VGND V = 0.95 * (v(A) + v(late) - 2*v(A)*v(late) / v(VPWR))
+R2 target X 1k
+* draw v(X) / 1.8 Mohm from the supply
+B3 VPWR VGND I = v(X) / 1.8meg
+.ends

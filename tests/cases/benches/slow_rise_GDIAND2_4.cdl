@@ -1,0 +1,10 @@
+* ideal GDIAND2_4 with a slow pull-up and B 100 ps late
+.subckt GDIAND2_4 A B VGND VNB VPB VPWR X
+* delay B through a matched line
+T1 B VGND late VGND Z0=1k TD=100p
+R1 late VGND 1k
+* drive X towards A & B
+B1 target VGND V = v(A)*v(late) / v(VPWR)
+* pull up through 2k and down through 1k
+B2 VGND X I = (v(target) - v(X)) / ((v(target) > v(X)) ? 2k : 1k)
+.ends
