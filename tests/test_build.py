@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass import build, implants, template
+from unfold_pass import build, implants, magic, template
 from unfold_pass.build import BuildError
+from unfold_pass.errors import UnfoldError
 from unfold_pass.magic import MagicError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,14 +92,30 @@ def test_views_leave_the_run_folder(built):
 
 
 # Failed builds leave no view
-def test_failing_step_after_magic_leaves_no_view(built, tmp_path, rules):
+def test_failing_template_leaves_no_view(built, tmp_path, rules):
     cells, build_folder = fresh_copy(built, tmp_path)
     assert all(path.is_file() for path in views(build_folder).values())
 
-    # A gate pitch of 0.30 um passes Magic but loses the input's own shapes
+    # A gate pitch of 0.30 um cannot be drawn
     narrow = dataclasses.replace(rules, gate_pitch=30)
-    with pytest.raises(MagicError, match="port A of INV_8 has no area"):
+    with pytest.raises(UnfoldError) as caught:
         build.build("INV_8", build_folder, cells, template=narrow)
+    print(caught.value)
+    for key, path in views(build_folder).items():
+        assert not path.exists(), key
+
+
+def test_failing_port_check_after_magic_leaves_no_view(built, tmp_path, monkeypatch):
+    cells, build_folder = fresh_copy(built, tmp_path)
+
+    # Refuse the ports once Magic has run
+    def refuse(name, wanted, found, where):
+        raise MagicError(f"ports of {name} refused here")
+
+    monkeypatch.setattr(magic, "check_ports", refuse)
+    with pytest.raises(MagicError, match="refused here"):
+        build.build("INV_8", build_folder, cells)
+    assert (build_folder / "run" / "INV_8" / "INV_8.ext").is_file()
     for key, path in views(build_folder).items():
         assert not path.exists(), key
 

@@ -1,4 +1,4 @@
-# Inverter and tap layout tests
+# Frame, tap and inverter layout tests
 
 import pytest
 
@@ -54,87 +54,6 @@ def test_landing_covers_a_centred_cut(rules):
     assert tracks.landing(rules, 115, 153) == (106, 144, 124, 162)
 
 
-def test_fingers_must_share_diffusion():
-    fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y"), finger(2, "VGND", "Y")]
-    with pytest.raises(layout.LayoutError, match="share no diffusion"):
-        layout.column_nets(fingers)
-
-
-def test_alternating_fingers_share_diffusion():
-    fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y"), finger(2, "Y", "VGND")]
-    assert layout.column_nets(fingers) == ["VGND", "Y", "VGND", "Y"]
-
-
-def test_simple_path_refuses_two_gates(rules):
-    n_fingers = [finger(0, "Y", "VGND"), finger(1, "VGND", "Y", gate="B")]
-    p_fingers = [
-        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
-        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
-    ]
-    with pytest.raises(layout.LayoutError, match="one shared gate"):
-        layout.inverter(rules, "TWO_GATES", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
-
-
-def unequal(rules):
-    # 1.15 um of n folds into 0.58 and 0.57 um, and 3.33 um of p into 1.67 and 1.66 um
-    n_fingers = [finger(0, "Y", "VGND", width=58), finger(1, "VGND", "Y", width=57)]
-    p_fingers = [
-        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=167),
-        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=166),
-    ]
-    return layout.inverter(rules, "UNEQUAL", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
-
-
-def test_unequal_fingers_refused(rules):
-    with pytest.raises(layout.LayoutError, match="differ in width"):
-        unequal(rules)
-
-
-@pytest.mark.xfail(strict=True, reason="fingers that differ by 0.01 um need a diffusion break, which the simple path does not draw")
-def test_unequal_fingers_drawn(rules):
-    cell = unequal(rules)
-    gates = sorted((rect.x0, rect.y1 - rect.y0) for rect in cell.rects if rect.layer == "scnmos")
-    assert [height for _, height in gates] == [58, 57]
-
-
-def test_lvt_fingers_start_at_the_lvt_band(rules):
-    # lvt gates start at 0.37 um, so LVTN (0.18 um around the gate) keeps 0.19 um from the edge
-    lvt = "sky130_fd_pr__nfet_01v8_lvt"
-    n_fingers = [finger(0, "Y", "VGND", model=lvt, width=80), finger(1, "VGND", "Y", model=lvt, width=80)]
-    p_fingers = [
-        finger(0, "Y", "VPWR", model="sky130_fd_pr__pfet_01v8", width=227),
-        finger(1, "VPWR", "Y", model="sky130_fd_pr__pfet_01v8", width=227),
-    ]
-    cell = layout.inverter(rules, "LVT", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
-    gates = [rect for rect in cell.rects if rect.layer == "nmoslvt"]
-    assert len(gates) == 2 and {rect.y0 for rect in gates} == {37}
-    assert 37 - 18 == 19 and 2 * 19 >= 38
-
-
 def test_unpaired_fingers_refused():
     with pytest.raises(place.PlaceError, match="2 n fingers and 1 p fingers"):
         place.in_order([finger(0, "Y", "VGND"), finger(1, "VGND", "Y")], [finger(0, "Y", "VPWR")])
-
-
-def test_inverter_needs_both_fingers_in_each_column(rules):
-    placement = place.Placement((place.Column(finger(0, "Y", "VGND"), None),))
-    with pytest.raises(layout.LayoutError, match="an n and a p finger"):
-        layout.inverter(rules, "HALF", placement, "VGND", "VPWR")
-
-
-@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)], ids=["at_limit", "past_limit"])
-def test_row_of_devices_past_the_tap_limit(rules, extra, fails):
-    # Two devices that each fit, 57 columns together, then 58
-    columns = rules.max_columns + extra
-    n_fingers = [finger(index, *(("Y", "VGND") if index % 2 == 0 else ("VGND", "Y"))) for index in range(columns)]
-    p_fingers = [
-        finger(index, *(("Y", "VPWR") if index % 2 == 0 else ("VPWR", "Y")), model="sky130_fd_pr__pfet_01v8", width=227)
-        for index in range(columns)
-    ]
-    placement = place.in_order(n_fingers, p_fingers)
-    if fails:
-        with pytest.raises(layout.LayoutError, match=f"{columns} columns are more than the 57"):
-            layout.inverter(rules, "WIDE", placement, "VGND", "VPWR")
-    else:
-        cell = layout.inverter(rules, "WIDE", placement, "VGND", "VPWR")
-        assert cell.bbox[2] <= rules.tap_pitch - rules.site_width

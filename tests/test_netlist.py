@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass import fold, layout, place, template
+from unfold_pass import draw, fold, layout, place, template
 from unfold_pass.netlist import Device, NetlistError, check_recipe, read_cdl, read_cell, read_recipe
 
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
@@ -254,7 +254,8 @@ def inverter_width(rules, multiplier):
         Device("XMP1", "Y", "A", "VPWR", "VPB", rules.pull_up_device, 227, 15, multiplier, 1, 2),
     ]
     n_fingers, p_fingers = (fold.fold_device(device, rules) for device in devices)
-    cell = layout.inverter(rules, "WIDTH", place.in_order(n_fingers, p_fingers), "VGND", "VPWR")
+    placement = place.in_order(n_fingers, p_fingers)
+    cell = draw.draw(rules, "WIDTH", placement, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
     return cell.bbox[2]
 
 

@@ -211,14 +211,13 @@ def test_break_across_empty_column():
 # Cells
 
 
-def test_inv_8_euler_draws_as_before(rules):
+def test_inv_8_euler_places_in_folding_order(rules):
     subckt = netlist.read_cell(ROOT / "cells" / "INV_8" / "INV_8.cdl", "INV_8", rules)
     recipe = netlist.read_recipe(ROOT / "cells" / "INV_8" / "recipe.toml")
     placement, value = place.place_cell(subckt, recipe, rules)
     assert value == 0
     n_fingers, p_fingers = (fold.fold_device(device, rules) for device in subckt.devices)
     assert placement == place.in_order(n_fingers, p_fingers)
-    layout.inverter(rules, "INV_8", placement, "VGND", "VPWR")
 
 
 def test_partners(rules):

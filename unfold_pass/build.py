@@ -8,6 +8,7 @@ import shutil
 from pathlib import Path
 
 from . import implants, layout, magfile, magic, netlist, place
+from .draw import draw as draw_cell
 from .errors import UnfoldError
 from .netlist import SUPPLIES
 from .template import load
@@ -67,9 +68,9 @@ def draw(name, template, cells):
     recipe = netlist.read_recipe(recipe_path)
     netlist.check_recipe(recipe, subckt, template)
 
-    # Fold and place along Euler trails
+    # Fold, place along Euler trails and route
     placement, _ = place.place_cell(subckt, recipe, template, placer="euler")
-    cell = layout.inverter(template, name, placement, "VGND", "VPWR")
+    cell = draw_cell(template, name, placement, subckt.ports)
     return cell, ports(subckt, recipe)
 
 

@@ -62,6 +62,11 @@ SCHEMA = {
         "lvtn_space": "length",
         "npc_enclosure": "length",
         "npc_space": "length",
+        "metal1_width": "length",
+        "metal1_space": "length",
+        "metal1_side": "length",
+        "metal1_mcon_enclosure": "length",
+        "metal1_mcon_end": "length",
     },
 }
 
@@ -131,6 +136,11 @@ class Template:
     lvtn_space: int
     npc_enclosure: int
     npc_space: int
+    metal1_width: int
+    metal1_space: int
+    metal1_side: int
+    metal1_mcon_enclosure: int
+    metal1_mcon_end: int
 
     @property
     def n_band(self):
