@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON3 := $(shell command -v python3.11 || command -v python3)
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-CELLS := INV_8 TAP
+CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4 TAP
 BUILD := build
 
 .PHONY: all cells views check test signoff study clean
