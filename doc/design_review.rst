@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14) and of the cases found while building (B1 to B6), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14) and of the cases found while building (B1 to B12), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - Rail mcons centred on the cell edge cannot lie on the 0.01 um grid, and a flipped row's cuts merge with them or sit under ct.2's 0.19 um.
      - high
      - Rail cuts lie 0.10 to 0.27 um inside the edge, so a flipped neighbour's cuts are 0.20 um away. The li1 stub under each cut starts at the cut, not at the edge: stubs that reached the edge met a flipped neighbour's stubs offset in x and left li1 slivers (li.1 and li.c1 in signoff's ``abutment``).
-     - signoff ``abutment`` (``rows_5.1um`` passes for INV_8 and TAP in every flip); ``routed`` is a later part.
+     - signoff ``abutment`` (``rows_5.1um`` passes for INV_8, MUX2_4, XOR2_4, GDIAND2_4 and TAP in every flip); ``routed`` is a later part.
    * - R2
      - Magic regrows NSDM and PSDM around diffusion inside one cell only, so abutted rows leave implant gaps under nsdm.2 and psdm.2.
      - high
@@ -28,8 +28,8 @@ First review
    * - R3
      - A transmission-gate column needs an n and a p gate contact stacked in the channel, 1.075 um in all.
      - high
-     - The channel runs from 1.25 to 2.53 um with contact rows at 1.53 and 2.21 um. The rule table's loader refuses a table whose contact rows break licon.14, the p diffusion rule or the stack's poly spacing. The placer's charge for a clashing neighbour is a later part.
-     - ``tests/test_template.py`` (the stack by hand, and a case just past each gap); signoff ``drc`` on MUX2_4 is a later part.
+     - The channel runs from 1.25 to 2.53 um with contact rows at 1.53 and 2.21 um. The rule table's loader refuses a table whose contact rows break licon.14, the p diffusion rule or the stack's poly spacing. The placer counts a clashing neighbour as a break, and the drawing puts two pitches between such gates (B7).
+     - ``tests/test_template.py`` (the stack by hand, and a case just past each gap); signoff ``drc`` on MUX2_4, whose transmission gates are split columns.
    * - R4
      - Loading the combined models takes about 8 s, so full tables for every side state put 2-core CI over its limit.
      - high
@@ -38,8 +38,8 @@ First review
    * - R5
      - A modified GDI AND node passing its low through the p device stalls above the next inverter's threshold at ss, 1.60 V and -40 C.
      - high
-     - Every degraded node is restored. Each logic cell has a levels bench, run at tt and ss and at the skewed corners, each at -40 C and 100 C. INV_8 has one, and the pass and GDI cells are a later part.
-     - signoff ``spec`` rows ``level_INV_8``, ``settle_INV_8`` and ``static_INV_8``; ``todo:central-cells``.
+     - Every degraded node is restored. Each logic cell has a levels bench, run at tt and ss and at the skewed corners, each at -40 C and 100 C. INV_8, MUX2_4, XOR2_4 and GDIAND2_4 each have one, and the second ring is a later part.
+     - signoff ``spec`` rows ``level_``, ``settle_`` and ``static_`` of the four logic cells, all met after extraction (worst settle 0.65 ns, XOR2_4 at ss and -40 C).
    * - R6
      - A label over the frame's shapes only leaves the cell's port unconnected, yet signoff's ``lvs`` flattens the layout, where the label lands on the frame's metal and passes.
      - high
@@ -64,7 +64,7 @@ First review
      - The exact placer takes minutes for the whole study in plain Python.
      - medium
      - Later part: the placer and its study run in ``make study``.
-     - ``todo:placer``.
+     - ``make study`` (``doc/placement_study.rst``: the exact placer took 0.16 s on the largest study cell of 14 columns).
    * - R11
      - The first block cannot be routed with the central cells alone, and the locked rows are patterns that cover nothing if copied.
      - high
@@ -121,15 +121,15 @@ These cases were found by reading the plan and the specification. Each one that 
    * - S2
      - A levels bench that steps the vectors in one order can miss the weak transition of a GDI stage.
      - Every levels bench makes every single-input change in both directions from every settled vector.
-     - Held, with other figures. A GDI AND stage on the schematic (lvt n 1.0 um, p 2.0 um, bulks on the rails, two inverters, 80 fF) at ss, 1.60 V and -40 C in ngspice 45: after A fell with B high, the GDI node drifted through the inverter's 0.74 V threshold 45 ns after the edge and the output settled after 68 ns. After B fell with A high it settled after 0.76 ns. INV_8's bench makes both changes of its one input. The other cells are a later part (``todo:levels-benches``).
+     - Held, with other figures. A GDI AND stage on the schematic (lvt n 1.0 um, p 2.0 um, bulks on the rails, two inverters, 80 fF) at ss, 1.60 V and -40 C in ngspice 45: after A fell with B high, the GDI node drifted through the inverter's 0.74 V threshold 45 ns after the edge and the output settled after 68 ns. After B fell with A high it settled after 0.76 ns. Every levels bench now makes every single-input change from every settled vector, and a bare GDI stage in ``tests/test_benches.py`` shows the drift. GDIAND2_4 has a complement stage, cross-coupled keepers and an n pull-down of the p-passed low, and settles within 0.54 ns at every corner.
    * - S3
      - Level restoring is simulated only where n and p devices move together.
      - The sign-off configuration adds the corners ``sf_100C_1v60`` and ``fs_100C_1v60``, so every levels row also runs with skewed devices at 1.60 V, -40 C and 100 C.
-     - Held for the plan, whose corners move both devices together. INV_8 meets every levels row at the skewed corners (signoff ``spec``: worst settle time 0.31 ns at sf and -40 C, worst static current 0.24 uA at fs and 100 C). The pass and GDI cells are a later part.
+     - Held for the plan, whose corners move both devices together. INV_8 meets every levels row at the skewed corners (signoff ``spec``: worst settle time 0.31 ns at sf and -40 C, worst static current 0.24 uA at fs and 100 C). MUX2_4, XOR2_4 and GDIAND2_4 meet them too, after extraction.
    * - S4
      - LVTN of a full-height lvt finger in the n band comes within 0.24 um of the flipped row's, against lvtn.2's 0.38 um.
      - lvt fingers start at y = 0.37 um, so LVTN stays 0.19 um inside the cell edge. The rule table's loader refuses a lower lvt band.
-     - Held. A copy of the generator drew INV_8's n fingers as ``nfet_01v8_lvt``. With the fingers from y = 0.30 um, signoff's ``abutment`` reported lvtn.2 where the cell meets its flipped copy. From y = 0.37 um it reported no violation. No lvt cell is drawn yet (``todo:lvt-band``).
+     - Held. A copy of the generator drew INV_8's n fingers as ``nfet_01v8_lvt``. With the fingers from y = 0.30 um, signoff's ``abutment`` reported lvtn.2 where the cell meets its flipped copy. From y = 0.37 um it reported no violation. MUX2_4, XOR2_4 and GDIAND2_4 draw their pass devices as lvt fingers from y = 0.37 um, and pass ``abutment``.
    * - S5
      - Switching energy counted from the supply alone misses the charge that pass inputs supply, held inputs too.
      - Energy is integrated over the supply and every input source, less leakage, the load's C V squared and the switching pin's own charge.
@@ -168,3 +168,27 @@ These cases were shown by runs on the first landed cells. Each one that needs a 
      - Cell names and paths went into Magic's Tcl unquoted, so ``INV[pwd]`` ran Tcl's ``pwd``. A zero pitch in the rule table, a binary schematic and an unknown Magic type ended in tracebacks.
      - Cell names hold letters, digits and underscores only, and are checked before Magic starts. Every word of the script is quoted, and every output is named relative to the run folder, because Magic's ``save`` splits a path at its spaces. The loader and reader turn the other cases into messages.
      - ``tests/test_build.py`` (a build under a path with a space, refused names), ``tests/test_template.py`` and ``tests/test_netlist.py``.
+   * - B7
+     - A diffusion break needs 0.98 um between gates (0.27 um of difftap.3 plus a contact on each side). A break of two and a half pitches moved the contact columns to odd grid columns, where the output pins found no track crossing.
+     - A break puts three pitches between its gates, and two clashing gate contacts two pitches, so the contact columns stay on even grid columns.
+     - ``tests/test_draw.py`` (gate positions by hand, unequal fingers drawn with the break); signoff ``drc`` and ``abutment``.
+   * - B8
+     - A via's met1 pad (0.23 by 0.29 um) and another net's met1 at the diagonal grid point came 0.045 um apart in x and 0.125 um in y, which Magic's met1.2 check counts as a corner violation.
+     - A via closes all eight neighbouring met1 points to other nets, and a met1 point closes the vias around it.
+     - ``tests/test_route.py`` (the via pad cases at and past the limit); signoff ``drc``.
+   * - B9
+     - Grid squares beside fixed li1 of the same net (the p gate cut sits 0.01 um under its grid square) left notches and slivers under li.3 and li.1.
+     - A point near the fixed li1 of its own net joins it only where the two face each other over a full wire width. After routing, gaps under the spacing inside each net are closed, on li1 and on met1.
+     - ``tests/test_draw.py`` (a gap just under and at the spacing, in both orders); signoff ``drc``.
+   * - B10
+     - li1 on the top grid row reached 5.02 um, 0.16 um from the li1 of a flipped row above, and MUX2_4 failed li.3 in signoff's ``abutment``.
+     - Grid points within half the li1 spacing of any cell side are blocked.
+     - signoff ``abutment``.
+   * - B11
+     - A pin's landing reaches 0.01 um under its grid square, so another net routed on the row below came 0.16 um away, and a pin found no legal track crossing.
+     - Each pin reserves its point and the point below before routing.
+     - ``tests/test_draw.py`` (pins on track crossings for every library cell).
+   * - B12
+     - XOR2_4 as sized on its schematic gave tpLH / tpHL = 1.169 on the arc from B with A high after extraction, over the locked 1.1.
+     - The SUM keeper was widened from 0.69 to 1.00 um and the B inverter's p device from 1.48 to 2.10 um, after a sweep of the extracted cell with ``signoff sim``. The arcs now span 0.949 to 1.087.
+     - signoff ``spec`` row ``skew_XOR2_4``.

@@ -23,23 +23,28 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Cells
 
-| Cell | Function | Sites | Status |
-|---|---|---|---|
-| INV_8 | Y = !A | 8 | drawn |
-| TAP | n tap to VPWR, p tap to VGND | 1 | drawn |
-| MUX2_4, XOR2_4, GDIAND2_4 | central pass and GDI cells | | `todo:cell:NAME` in `signoff/pending` |
-| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | `todo:cell:NAME` in `signoff/pending` |
+| Cell | Function | Structure | Sites | Status |
+|---|---|---|---|---|
+| INV_8 | Y = !A | one inverter | 8 | drawn |
+| MUX2_4 | X = S ? A1 : A0 | S inverter, two transmission gates, two-inverter buffer | 16 | drawn |
+| XOR2_4 | X = A ^ B | A and B inverters, lvt pass network, cross-coupled p keepers, two-inverter buffer | 24 | drawn |
+| GDIAND2_4 | X = A & B | true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 20 | drawn |
+| TAP | n tap to VPWR, p tap to VGND | | 1 | drawn |
+| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | | `todo:cell:NAME` in `signoff/pending` |
 
 Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's detailed placer keeps it in a flipped (MX) row. The site keeps `SYMMETRY Y`.
 
 ## Results
 
-| Cell | Area (um2) | `drc(full)` count, lone cell | tpLH (ps) | tpHL (ps) | tpLH / tpHL |
-|---|---|---|---|---|---|
-| INV_8 | 18.77 | 8 | 112.08 | 112.33 | 0.998 |
-| TAP | 2.35 | 0 | | | |
+| Cell | Area (um2) | Nearest kit cell (um2) | Wiring (fF) | tpLH (ps) | tpHL (ps) | tpLH / tpHL at tt | Worst settle (ns) |
+|---|---|---|---|---|---|---|---|
+| INV_8 | 18.77 | inv_8, 11.26 | 6.36 | 112.2 | 112.5 | 0.998 | 0.31 |
+| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.77 | 226 to 270 | 224 to 262 | 1.006 to 1.030 | 0.53 |
+| XOR2_4 | 56.30 | xor2_4, 27.53 | 19.22 | 286 to 322 | 282 to 304 | 0.949 to 1.087 | 0.65 |
+| GDIAND2_4 | 46.92 | and2_4, 8.76 | 14.40 | 243 to 252 | 253 | 0.961 to 0.997 | 0.54 |
+| TAP | 2.35 | | 0.49 | | | | |
 
-The counts are printed by `make cells`, and INV_8's eight are the tap rules of a lone cell. The areas come from `signoff run signoff/unfold.toml`. The delays are those of the extracted INV_8 into 160 fF with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_INV_8 --corner tt_025C_1v80`. The same run with `--schematic` gives 110.19 and 110.32 ps. sky130_fd_sc_hd__inv_8 takes 11.26 um2 on its 9-track row.
+Every figure comes from the extracted layout. Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells. Kit areas are those of sky130_fd_sc_hd on its 9-track row.
 
 ## Building one cell
 
@@ -47,7 +52,7 @@ The counts are printed by `make cells`, and INV_8's eight are the tap rules of a
 unfold-pass build INV_8
 ```
 
-The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, and writes:
+The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, folds the devices, orders the columns with the Euler placer, draws the devices and routes the nets, and writes:
 
 | File | Contents |
 |---|---|
@@ -79,7 +84,7 @@ unfold-pass place tests/cases/placement/mux2_tg/mux2_tg.cdl
 
 The command folds the devices of any CDL file, with the `recipe.toml` beside it or none, and prints the column order of the n and p rows from the Euler placer and the exact placer with the number of diffusion breaks of each. Without a recipe, n and p fingers on one gate are partners. The exact placer takes cells of up to 14 columns. The builds use the Euler placer.
 
-`make study` runs both placers on the library's cells and the 20 netlists of `tests/cases/placement/`, writes `doc/placement_study.rst` and prints the share of cells where the Euler placer reaches the exact score. It fails when that share is under 80% or when the `miss:placer:NAME` rows of `signoff/pending` do not list exactly the cells that miss. CI does not run it. The last run placed 21 cells, and the Euler placer matched the exact score on 20 (95%). The miss is `mux4_tg`, with 14 breaks against 13.
+`make study` runs both placers on the library's cells and the 20 netlists of `tests/cases/placement/`, writes `doc/placement_study.rst` and prints the share of cells where the Euler placer reaches the exact score. It fails when that share is under 80% or when the `miss:placer:NAME` rows of `signoff/pending` do not list exactly the cells that miss. CI does not run it. The last run placed 24 cells (the four logic cells of the library and the study set), and the Euler placer matched the exact score on 23 (96%). The miss is `mux4_tg`, with 14 breaks against 13.
 
 ## What a schematic may hold
 
@@ -112,6 +117,21 @@ Every number of the template is kept in `templates/unfold15t.toml`. The site is 
 | p band | y = 2.53 to 4.80 um |
 | Implants | NSDM from the bottom edge to the row line, PSDM from 2.40 um to the top edge, added after Magic |
 | Tap implants | NSDM strip 0 to 0.38 um, PSDM 0.38 to 2.02 um, NSDM 2.42 to 4.72 um, PSDM strip 4.72 to 5.10 um |
+
+## Drawing and routing
+
+Columns sit one gate pitch (0.46 um) apart. A diffusion break in either row puts three pitches between the two gates, so that the diffusions keep 0.27 um (difftap.3). Two neighbouring gate contacts of different nets on one contact row are put two pitches apart, so that their poly pads keep 0.21 um (poly.2). Every other step keeps the contact columns on the routing grid's even columns. Neighbouring gates of one net on one contact row share a poly bar and one contact.
+
+The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the diffusion contacts, and 0.34 um in y on the li1 tracks. It routes on li1 and straps crossings on met1. A grid point near the fixed li1 of one net belongs to that net, and a point near two nets is blocked. Each signal pin first reserves a point of its own li1 over a track crossing, with the point below it, because the pin's landing reaches a unit under the grid's square. Gaps under the spacing inside one net are closed after routing, on li1 and on met1. The in-cell met1 stays 0.07 um inside the cell's sides and clear of the rails.
+
+| Cell | Columns | Breaks | Grid | Rip-ups | Vias | Routing time (s) |
+|---|---|---|---|---|---|---|
+| INV_8 | 6 | 0 | 15 x 15 | 0 | 6 | 0.009 |
+| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 15 | 0.021 |
+| XOR2_4 | 12 | 9 | 47 x 15 | 39 | 25 | 0.27 |
+| GDIAND2_4 | 8 | 9 | 39 x 15 | 1 | 18 | 0.039 |
+
+The times were taken in one Python session calling the drawing of each library cell on this machine. Four of the 13 study netlists with a recipe (`mux2_tg`, `mux4_tg`, `xnor2_cpl` and `xor2_cpl`) exhaust the router's 100 rip-ups and are listed as misses.
 
 ## Tests
 
