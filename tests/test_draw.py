@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass import build, draw, netlist, place, template, tracks
+from unfold_pass import build, draw, netlist, place, route, template, tracks
 from unfold_pass.fold import Finger
 from unfold_pass.layout import LayoutError
 
@@ -179,3 +179,48 @@ def test_study_cell_routes(rules, name):
     cell, ports = build.draw(name, rules, STUDY)
     print(f"{name}: {cell.bbox[2] // rules.site_width} sites, {len(cell.rects)} shapes")
     assert {label.text for label in cell.labels} >= {port for port, _, _ in ports}
+
+
+# Shapes of a route, by hand
+def test_route_shapes_by_hand(rules):
+    geometry = draw.Geometry(width=184, grid_x=26, grid_y=17, step_x=23, step_y=34)
+    path = route.Route(
+        li=frozenset({(0, 2), (1, 2), (2, 2)}),
+        li_edges=frozenset({((0, 2), (1, 2))}),
+        m1=frozenset({(2, 2), (2, 3), (2, 4)}),
+        m1_edges=frozenset({((2, 2), (2, 3)), ((2, 3), (2, 4))}),
+        vias=frozenset({(2, 2), (2, 4)}),
+    )
+    routes = route.Routes(nets={"Z": path})
+
+    # Squares are 0.17 um from x - 0.08 and y - 0.08: (0, 2) sits at x = 0.26, y = 0.85 um
+    boxes = draw.route_boxes(rules, geometry, routes)["Z"]
+    assert (18, 77, 35, 94) in boxes
+    assert (18, 77, 58, 94) in boxes
+    assert (64, 145, 81, 162) in boxes
+
+    # The via at (2, 2) is at x = 0.72 um: met1 pad 0.03 um around across, 0.06 um along y
+    assert draw.via_pad(rules, geometry, 2, 2) == (64 - 3, 77 - 6, 81 + 3, 94 + 6)
+    cell = draw.new_cell(rules, "STRAP")
+    draw.paint_metal1(cell, rules, geometry, routes)
+    metal = boxes_of(cell, "metal1")
+    print(metal)
+    # Two pads and the 0.14 um wire between them, centred on x = 0.72 um
+    assert metal == [(61, 71, 84, 100), (61, 139, 84, 168), (72 - 7, 100, 72 + 7, 139)]
+    assert boxes_of(cell, "viali") == [(64, 77, 81, 94), (64, 145, 81, 162)]
+
+
+def boxes_of(cell, layer):
+    return sorted((rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.rects if rect.layer == layer)
+
+
+@pytest.mark.parametrize("name", library_cells())
+def test_metal1_keeps_off_the_sides(rules, name):
+    cell, _ = build.draw(name, rules, ROOT / "cells")
+    width = cell.bbox[2]
+    rail = rules.rail_width // 2
+    straps = [rect for rect in cell.rects if rect.layer == "metal1" and rail < rect.y0 and rect.y1 < rules.height - rail]
+    print(f"{name}: {len(straps)} met1 pieces")
+    for rect in straps:
+        assert rect.x0 >= rules.metal1_side and rect.x1 <= width - rules.metal1_side, rect
+        assert rect.y0 - rail >= rules.metal1_space and rules.height - rail - rect.y1 >= rules.metal1_space, rect

@@ -13,8 +13,9 @@ from .tracks import landing
 GROUND = "VGND"
 POWER = "VPWR"
 
-# Gate spacing in gate pitches of 0.23 um: a row break needs 0.27 um between diffusions (difftap.3),
-# and two gate contact pads on one row 0.21 um of poly between them (poly.2)
+# Steps between gates in half pitches of 0.23 um: a row break needs 0.27 um between the
+# diffusions (difftap.3), and two contact pads on one row 0.21 um of poly (poly.2). Even
+# steps keep the diffusion contacts on even grid columns, under the tracks.
 BREAK_STEP = 6
 CLASH_STEP = 4
 
@@ -25,13 +26,13 @@ class Shape:
 
     net: str
     box: tuple
+    railed: bool = False
 
 
 @dataclasses.dataclass
 class Geometry:
-    """Where a placement puts its gates, on the router's grid."""
+    """The router's grid over a cell of this width."""
 
-    gates: list
     width: int
     grid_x: int
     grid_y: int
@@ -45,35 +46,36 @@ class Geometry:
         return self.grid_y + self.step_y * j
 
 
-def gate_positions(template, placement):
-    """Left edge of each column's gate, spaced for the placement's breaks and clashes."""
-    half = template.gate_pitch // 2
-    gap = {index: 0 for index in range(len(placement.columns))}
-    found = breaks(placement)
+def clash(first, second):
+    """Two columns put different gates on one contact row."""
+    return any(a is not None and b is not None and a != b for a, b in zip(first, second))
 
-    # Spread clashing contacts by one more half pitch
-    for index, kind in found:
-        if kind == "contact":
-            gap[index] = max(gap[index], CLASH_STEP * half)
+
+def gate_positions(template, placement):
+    """Left edge of each column's gate, spaced for the row breaks and the contact clashes."""
+    half = template.gate_pitch // 2
+    columns = placement.columns
+    uses = contact_rows(placement)
+
+    # Spread clashing contacts
+    steps = [2 * half] * len(columns)
+    for index in range(1, len(columns)):
+        if clash(uses[index - 1], uses[index]):
+            steps[index] = CLASH_STEP * half
 
     # Spread row breaks until the diffusions keep their spacing
-    gates = []
-    first = template.side_margin + template.diff_contact_side + template.cut + template.gate_contact_gap
-    steps = [2 * half] * len(placement.columns)
-    for index in range(len(placement.columns)):
-        steps[index] = max(2 * half, gap[index])
-    for index, kind in found:
+    for index, kind in breaks(placement):
         if kind not in ("n", "p"):
             continue
-        previous = max(k for k in range(index) if getattr(placement.columns[k], kind) is not None)
+        previous = max(k for k in range(index) if getattr(columns[k], kind) is not None)
         span = sum(steps[previous + 1 : index + 1])
         if span < BREAK_STEP * half:
             steps[index] += BREAK_STEP * half - span
-    x = first
-    for index in range(len(placement.columns)):
-        if index:
-            x += steps[index]
-        gates.append(x)
+
+    # Step from the first gate
+    gates = [template.side_margin + template.diff_contact_side + template.cut + template.gate_contact_gap]
+    for step in steps[1:]:
+        gates.append(gates[-1] + step)
     return gates
 
 
@@ -113,8 +115,7 @@ def contact_rows(placement):
         for use in choices:
             best = None
             for last, (cost, path) in states.items():
-                clash = last is not None and any(a is not None and b is not None and a != b for a, b in zip(last, use))
-                candidate = (cost + clash, path + (use,))
+                candidate = (cost + (last is not None and clash(last, use)), path + (use,))
                 if best is None or candidate[0] < best[0]:
                     best = candidate
             following[use] = best
@@ -137,7 +138,6 @@ def draw(template, name, placement, ports):
     sites = -(-right // template.site_width)
     width = sites * template.site_width
     geometry = Geometry(
-        gates=gates,
         width=width,
         grid_x=template.side_margin + template.diff_contact_side + cut // 2,
         grid_y=template.track_y_origin,
@@ -166,7 +166,7 @@ def draw(template, name, placement, ports):
     gate_nets = {finger.gate for row in rows for _, finger in rows[row]}
 
     # Draw diffusion, gates and contacts, island by island
-    tops = {}
+    spans = {}
     for row, diffusion in (("n", "ndiff"), ("p", "pdiff")):
         for run in runs[row]:
             first, finger = run[0]
@@ -181,7 +181,7 @@ def draw(template, name, placement, ports):
             for index, member in run:
                 x0 = gates[index]
                 cell.paint(template.magic_type(member.model), x0, low, x0 + template.channel_length, high)
-                tops[(index, row)] = (low, high)
+                spans[(index, row)] = (low, high)
 
             # Contact each region that needs one
             cut_low, count = cut_column(template, low, high, template.diff_contact_end)
@@ -198,14 +198,15 @@ def draw(template, name, placement, ports):
                 strip = (x0, cut_low - template.li_contact_end, x0 + cut, cut_high + template.li_contact_end)
 
                 # Tie supplies straight to their rail
-                if row == "n" and net == GROUND:
+                railed = (row, net) in (("n", GROUND), ("p", POWER))
+                if railed and row == "n":
                     strip = (x0, template.rail_cut_low, x0 + cut, strip[3])
                     rail_contact(cell, template, x0, top=False)
-                elif row == "p" and net == POWER:
+                elif railed:
                     strip = (x0, strip[1], x0 + cut, template.height - template.rail_cut_low)
                     rail_contact(cell, template, x0, top=True)
                 cell.paint("li", *strip)
-                shapes.append(Shape(net, strip))
+                shapes.append(Shape(net, strip, railed))
 
     # Draw poly and gate contacts
     uses = contact_rows(placement)
@@ -220,19 +221,20 @@ def draw(template, name, placement, ports):
             pads.append((n_gate, n_cut))
         if p_gate is not None and (1, index) in contacted:
             pads.append((p_gate, p_cut))
-        low_n = tops.get((index, "n"))
-        low_p = tops.get((index, "p"))
+        n_span = spans.get((index, "n"))
+        p_span = spans.get((index, "p"))
         pad_end = template.poly_contact_end
         if n_gate is not None and p_gate is not None and n_gate != p_gate:
             # Cut the poly in the channel between the two contacts
-            cell.paint("poly", x0, low_n[0] - template.poly_endcap, x1, n_cut + cut + pad_end)
-            cell.paint("poly", x0, p_cut - pad_end, x1, low_p[1] + template.poly_endcap)
+            cell.paint("poly", x0, n_span[0] - template.poly_endcap, x1, n_cut + cut + pad_end)
+            cell.paint("poly", x0, p_cut - pad_end, x1, p_span[1] + template.poly_endcap)
         else:
-            bottom = low_n[0] - template.poly_endcap if low_n else n_cut - pad_end
-            top = low_p[1] + template.poly_endcap if low_p else p_cut + cut + pad_end
-            if low_n and not low_p and n_gate is not None:
+            # Run the poly from the lowest finger or contact to the highest
+            bottom = n_span[0] - template.poly_endcap if n_span else n_cut - pad_end
+            top = p_span[1] + template.poly_endcap if p_span else p_cut + cut + pad_end
+            if n_span and not p_span and n_gate is not None:
                 top = n_cut + cut + pad_end
-            if low_p and not low_n and p_gate is not None:
+            if p_span and not n_span and p_gate is not None:
                 bottom = p_cut - pad_end
             cell.paint("poly", x0, bottom, x1, top)
         for net, cut_low in pads:
@@ -351,9 +353,6 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
     space = template.li_space
     owned = {net: set() for net in nets}
     blocked = {"li": set(), "m1": set()}
-    terminals = {net: [] for net in nets}
-    for shape in shapes:
-        terminals[shape.net].append(set())
 
     # Sort each point into owned, blocked or free
     for i in range(columns):
@@ -383,13 +382,15 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
         other = owner.get((i + 1, j))
         if other is None or other == net:
             continue
-        for point, name in (((i, j), net), ((i + 1, j), other)):
-            if not held(name, point):
-                owned[name].discard(point)
+        for point, holder in (((i, j), net), ((i + 1, j), other)):
+            if not held(holder, point):
+                owned[holder].discard(point)
                 blocked["li"].add(point)
 
-    # Group each net's points by the shape that they touch
+    # Group each net's points by the shape that they touch, one group for the shapes on a rail
+    terminals = {}
     for net in nets:
+        railed = set()
         terminals[net] = []
         for shape in shapes:
             if shape.net != net:
@@ -397,15 +398,12 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
             points = {point for point in owned[net] if inside((geometry.x(point[0]), geometry.y(point[1])), shape.box)}
             if not points:
                 raise LayoutError(f"{name}: a shape of net {net} at {shape.box} has no free point of the routing grid")
-            terminals[net].append(points)
-
-    # Join the rail-tied shapes, which their rail connects
-    for net, rail in ((GROUND, 0), (POWER, rows - 1)):
-        if net in terminals:
-            railed = [points for points in terminals[net] if any(j == rail for _, j in points)]
-            others = [points for points in terminals[net] if not any(j == rail for _, j in points)]
-            if railed:
-                terminals[net] = [set().union(*railed)] + others
+            if shape.railed:
+                railed |= points
+            else:
+                terminals[net].append(points)
+        if railed:
+            terminals[net].append(railed)
 
     # Keep met1 off the rails and the cell sides
     for i in range(columns):
@@ -438,7 +436,7 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
                 continue
             if any(owner.get((i + step, j - 1), pin) != pin for step in (-1, 1)):
                 continue
-            choices.append((abs(j - 7), i, j))
+            choices.append((abs(j - rows // 2), i, j))
         if choices:
             _, i, j = min(choices)
             reserved[pin] = (i, j)

@@ -38,10 +38,10 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 
 | Cell | Area (um2) | Nearest kit cell (um2) | Wiring (fF) | tpLH (ps) | tpHL (ps) | tpLH / tpHL at tt | Worst settle (ns) |
 |---|---|---|---|---|---|---|---|
-| INV_8 | 18.77 | inv_8, 11.26 | 6.36 | 112.2 | 112.5 | 0.998 | 0.31 |
-| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.77 | 226 to 270 | 224 to 262 | 1.006 to 1.030 | 0.53 |
-| XOR2_4 | 56.30 | xor2_4, 27.53 | 19.22 | 286 to 322 | 282 to 304 | 0.949 to 1.087 | 0.65 |
-| GDIAND2_4 | 46.92 | and2_4, 8.76 | 14.40 | 243 to 252 | 253 | 0.961 to 0.997 | 0.54 |
+| INV_8 | 18.77 | inv_8, 11.26 | 5.82 | 112.1 | 112.3 | 0.998 | 0.31 |
+| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.54 | 226 to 270 | 224 to 262 | 1.006 to 1.030 | 0.53 |
+| XOR2_4 | 56.30 | xor2_4, 27.53 | 18.81 | 283 to 322 | 280 to 305 | 0.948 to 1.085 | 0.65 |
+| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.85 | 243 to 252 | 252 to 253 | 0.961 to 0.996 | 0.53 |
 | TAP | 2.35 | | 0.49 | | | | |
 
 Every figure comes from the extracted layout. Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells. Kit areas are those of sky130_fd_sc_hd on its 9-track row.
@@ -126,10 +126,10 @@ The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the dif
 
 | Cell | Columns | Breaks | Grid | Rip-ups | Vias | Routing time (s) |
 |---|---|---|---|---|---|---|
-| INV_8 | 6 | 0 | 15 x 15 | 0 | 6 | 0.009 |
-| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 15 | 0.021 |
-| XOR2_4 | 12 | 9 | 47 x 15 | 39 | 25 | 0.27 |
-| GDIAND2_4 | 8 | 9 | 39 x 15 | 1 | 18 | 0.039 |
+| INV_8 | 6 | 0 | 15 x 15 | 0 | 2 | 0.014 |
+| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 12 | 0.044 |
+| XOR2_4 | 12 | 9 | 47 x 15 | 23 | 21 | 0.37 |
+| GDIAND2_4 | 8 | 9 | 39 x 15 | 0 | 18 | 0.061 |
 
 The times were taken in one Python session calling the drawing of each library cell on this machine. Four of the 13 study netlists with a recipe (`mux2_tg`, `mux4_tg`, `xnor2_cpl` and `xor2_cpl`) exhaust the router's 100 rip-ups and are listed as misses.
 
