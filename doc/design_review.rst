@@ -190,5 +190,5 @@ These cases were shown by runs on the first landed cells. Each one that needs a 
      - ``tests/test_draw.py`` (pins on track crossings for every library cell).
    * - B12
      - XOR2_4 as sized on its schematic gave tpLH / tpHL = 1.169 on the arc from B with A high after extraction, over the locked 1.1.
-     - The SUM keeper was widened from 0.69 to 1.00 um and the B inverter's p device from 1.48 to 2.10 um, after a sweep of the extracted cell with ``signoff sim``. The arcs now span 0.949 to 1.087.
+     - The SUM keeper was widened from 0.69 to 1.00 um and the B inverter's p device from 1.48 to 2.10 um, after a sweep of the extracted cell with ``signoff sim``. The arcs now span 0.948 to 1.085.
      - signoff ``spec`` row ``skew_XOR2_4``.
