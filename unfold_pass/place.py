@@ -607,25 +607,18 @@ def trail_floor(edges):
     one end number keeps its width and model. An end can open the first trail when it is odd, or
     lies in a component with no odd end.
     """
-    parent = {}
-
-    def root(node):
-        while parent.setdefault(node, node) != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
+    root = networkx.utils.UnionFind()
     degree = {}
     for first, second, count in edges:
         degree[first] = degree.get(first, 0) + count
         degree[second] = degree.get(second, 0) + count
-        parent[root(first)] = root(second)
+        root.union(first, second)
     odd = {}
     for node, value in degree.items():
-        top = root(node)
+        top = root[node]
         odd[top] = odd.get(top, 0) + value % 2
     trails_left = sum(max(1, count // 2) for count in odd.values())
-    open_ends = {node for node, value in degree.items() if value % 2 or not odd[root(node)]}
+    open_ends = {node for node, value in degree.items() if value % 2 or not odd[root[node]]}
     return trails_left, open_ends, set(degree)
 
 

@@ -3,6 +3,8 @@
 import dataclasses
 import heapq
 
+import networkx
+
 from .errors import UnfoldError
 
 LI = "li"
@@ -578,33 +580,21 @@ def check(routes, grid, blocked, nets, *, cell=None):
     # Check connections
     for name, path in paths.items():
         net = nets[name]
-        parent = {}
-
-        def find(node):
-            while parent.setdefault(node, node) != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
-        def join(first, second):
-            parent[find(first)] = find(second)
-
+        find = networkx.utils.UnionFind()
         for layer in LAYERS:
             for first, second in path.edges(layer):
-                join((layer, first), (layer, second))
+                find.union((layer, first), (layer, second))
         for via in path.vias:
-            join((LI, via), (M1, via))
+            find.union((LI, via), (M1, via))
         for terminal in net.terminals:
-            first = min(terminal)
-            for point in terminal:
-                join((LI, first), (LI, point))
-        root = find((LI, min(net.terminals[0])))
+            find.union(*[(LI, point) for point in terminal])
+        root = find[(LI, min(net.terminals[0]))]
         for terminal in net.terminals[1:]:
-            if find((LI, min(terminal))) != root:
+            if find[(LI, min(terminal))] != root:
                 fail(f"net {name} leaves terminal at {min(terminal)} unconnected")
         for layer in LAYERS:
             for point in sorted(path.points(layer)):
                 if layer == LI and point in net.owned:
                     continue
-                if find((layer, point)) != root:
+                if find[(layer, point)] != root:
                     fail(f"net {name} has a floating {layer} point {point}")
