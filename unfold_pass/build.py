@@ -77,6 +77,8 @@ def draw(name, template, cells):
 def check_name(name):
     if not CELL_NAME.fullmatch(name):
         raise BuildError(f"cell name {name!r} must hold letters, digits and underscores only")
+    if name.lower().startswith(layout.FRAME_PREFIX.lower()):
+        raise BuildError(f"cell name {name} is taken: the generator writes the frames {layout.FRAME_PREFIX}N itself")
 
 
 @contextlib.contextmanager

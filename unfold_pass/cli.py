@@ -13,6 +13,7 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="build cells into build/")
     build_parser.add_argument("names", nargs="+", metavar="NAME")
     build_parser.add_argument("--build", default="build", help="build folder")
+    build_parser.add_argument("--cells", default="cells", help="folder of cell schematics and recipes")
     place_parser = commands.add_parser("place", help="place a schematic with the Euler and the exact placer")
     place_parser.add_argument("file", metavar="FILE.cdl")
     arguments = parser.parse_args(argv)
@@ -29,7 +30,7 @@ def main(argv=None):
     if arguments.command == "build":
         for name in arguments.names:
             try:
-                count = build.build(name, arguments.build)
+                count = build.build(name, arguments.build, arguments.cells)
             except UnfoldError as exc:
                 print(f"unfold-pass: {exc}", file=sys.stderr)
                 return 1

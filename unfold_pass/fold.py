@@ -47,7 +47,7 @@ def fold_device(device, template):
         low, high = template.band_for(device.model)
     except TemplateError as exc:
         raise FoldError(f"device {device.name}: {exc}") from None
-    widths = fold_width(device.width, high - low, template.least_finger, device.name)
+    widths = fold_width(device.finger_width, high - low, template.least_finger, device.name)
 
     # Fold every copy and alternate orientation
     fingers = []

@@ -15,8 +15,12 @@ def new_cell(template, name):
     return Cell(name, cut=template.cut, cut_pitch=template.cut_pitch)
 
 
+# Frames are written beside the cells, so no cell may take a frame's name
+FRAME_PREFIX = "unfold15t_frame_"
+
+
 def frame_name(sites):
-    return f"unfold15t_frame_{sites}"
+    return f"{FRAME_PREFIX}{sites}"
 
 
 def frame(template, sites):

@@ -1,6 +1,7 @@
 # CDL and recipe reader
 
 import dataclasses
+import math
 import re
 import tomllib
 from decimal import Decimal
@@ -18,6 +19,7 @@ PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 MOST_DIGITS = 18
 # Supply ports and their LEF use
 SUPPLIES = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
+BODIES = ("VNB", "VPB")
 PIN_KINDS = ("input", "output")
 
 # Geometry parameters that layout derives itself
@@ -43,6 +45,11 @@ class Device:
     multiplier: int
     fingers: int
     line: int
+
+    @property
+    def finger_width(self):
+        """Width of each of the nf fingers: w is the whole device's."""
+        return self.width // self.fingers
 
 
 @dataclasses.dataclass(frozen=True)
@@ -189,15 +196,31 @@ def check_device(device, template, where, length_where):
     if device.bulk != body:
         raise NetlistError(f"{where}: device {name} is {kind} device, so its body must be {body}, not {device.bulk}")
 
+    # Keep body nets off the other terminals
+    for terminal in ("drain", "gate", "source"):
+        net = getattr(device, terminal)
+        if net.upper() in BODIES:
+            raise NetlistError(
+                f"{where}: device {name} has body net {net} on its {terminal}; a body port ties only bulks, "
+                "through the wells and the taps"
+            )
+
+    # Split w over nf fingers, as the kit's netlists do
+    if device.width % device.fingers:
+        raise NetlistError(
+            f"{where}: device {name}: w of {units.text(device.width)} over nf={device.fingers} "
+            "gives fingers off the 0.01 um grid"
+        )
+
     # Fit the fingers between two taps
     low, high = template.band_for(device.model)
     copies = device.multiplier * device.fingers
-    columns = copies * -(-device.width // (high - low))
+    columns = copies * -(-device.finger_width // (high - low))
     if columns > template.max_columns:
         copy_words = "1 copy" if copies == 1 else f"{copies} copies"
         need = "needs" if copies == 1 else "need"
         raise NetlistError(
-            f"{where}: device {name}: {copy_words} of {units.text(device.width)} {need} {columns} columns, "
+            f"{where}: device {name}: {copy_words} of {units.text(device.finger_width)} {need} {columns} columns, "
             f"more than the {template.max_columns} that a cell between taps holds"
         )
 
@@ -242,6 +265,7 @@ def parse(text, source="netlist", template=None):
             if len(fields) > 2 or (len(fields) == 2 and fields[1].lower() != current["name"].lower()):
                 raise NetlistError(f"{where}: .ends does not match .subckt {current['name']}")
             subckt = Subckt(current["name"], current["ports"], tuple(current["devices"]), source, current["line"])
+            check_spelling(subckt)
             check_ports_used(subckt)
             subckts[subckt.name] = subckt
             current = None
@@ -267,6 +291,20 @@ def parse(text, source="netlist", template=None):
     if current is not None:
         raise NetlistError(f"{source}:{current['line']}: .subckt {current['name']} has no .ends")
     return subckts
+
+
+def check_spelling(subckt):
+    """Refuse two spellings of one net, since SPICE names ignore case and the layout would not."""
+    spelling = {}
+    places = [(port, subckt.line) for port in subckt.ports]
+    places += [(net, device.line) for device in subckt.devices for net in (device.drain, device.gate, device.source, device.bulk)]
+    for net, line in places:
+        first = spelling.setdefault(net.upper(), net)
+        if first != net:
+            raise NetlistError(
+                f"{subckt.source}:{line}: net {net} of {subckt.name} differs from net {first} only in case; "
+                "SPICE names are not case-sensitive, so spell both alike"
+            )
 
 
 def check_ports_used(subckt):
@@ -325,8 +363,8 @@ def read_recipe(path):
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise NetlistError(f"{source}: drive {drive!r} is not a positive whole number")
     load = data["rated_load_ff"]
-    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
-        raise NetlistError(f"{source}: rated_load_ff {load!r} is not a positive number")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not 0 < load < math.inf:
+        raise NetlistError(f"{source}: rated_load_ff {load!r} is not a finite positive number")
 
     # Check pins
     pins = data["pins"]
@@ -378,6 +416,12 @@ def check_recipe(recipe, subckt, template=None):
         if port not in SUPPLIES and port not in recipe.pins:
             raise NetlistError(f"{source}: port {port} of {subckt.name} has no entry in pins")
 
+    # Drive every output from a drain or source
+    driven = {net for device in subckt.devices for net in (device.drain, device.source)}
+    for pin, kind in recipe.pins.items():
+        if kind == "output" and pin not in driven:
+            raise NetlistError(f"{source}: pins.{pin} is an output, but no drain or source of {subckt.name} reaches it")
+
     # Match device names
     names = {device.name for device in subckt.devices}
     partnered = set()
@@ -391,6 +435,8 @@ def check_recipe(recipe, subckt, template=None):
     for name in recipe.restoring:
         if name not in names:
             raise NetlistError(f"{source}: restoring names {name}, not a device of {subckt.name}")
+        if subckt.device(name).model == template.pull_up_device:
+            raise NetlistError(f"{source}: restoring names {name}, a p device; only n devices take the restoring flavour")
 
     # Keep pass and restoring n devices on their own flavours
     for device in subckt.devices:
