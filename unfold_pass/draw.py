@@ -4,11 +4,11 @@ import dataclasses
 
 import klayout.db as klayout
 
-from . import route
+from . import route, units
 from .layout import LayoutError, cut_column, new_cell, place_frame, rail_contact, rails_and_bodies
 from .netlist import SUPPLIES
 from .place import breaks
-from .tracks import landing
+from .tracks import cover, landing
 
 GROUND = "VGND"
 POWER = "VPWR"
@@ -80,7 +80,7 @@ def gate_positions(template, placement):
 
 
 def needs_contact(net, counts, gates, ports):
-    """A diffusion region needs a contact unless its net is an inner node of that region alone."""
+    """A diffusion region needs a contact unless it is the only region of an inner net."""
     return net in ports or net in SUPPLIES or net in gates or counts.get(net, 0) > 1
 
 
@@ -137,6 +137,11 @@ def draw(template, name, placement, ports):
     right = gates[-1] + template.channel_length + end + template.side_margin
     sites = -(-right // template.site_width)
     width = sites * template.site_width
+    if width > template.max_width:
+        raise LayoutError(
+            f"the cell is drawn {units.text(width)} wide, more than the {units.text(template.max_width)} "
+            "that fits between two taps"
+        )
     geometry = Geometry(
         width=width,
         grid_x=template.side_margin + template.diff_contact_side + cut // 2,
@@ -161,7 +166,7 @@ def draw(template, name, placement, ports):
     counts = {}
     for row in runs:
         for run in runs[row]:
-            for net in {run[0][1].left, run[-1][1].right} | {finger.right for _, finger in run[:-1]}:
+            for net in [run[0][1].left] + [finger.right for _, finger in run]:
                 counts[net] = counts.get(net, 0) + 1
     gate_nets = {finger.gate for row in rows for _, finger in rows[row]}
 
@@ -256,20 +261,28 @@ def draw(template, name, placement, ports):
 
     join_bars(cell, template, gates, uses, n_cut, p_cut)
 
-    # Route and draw the wires
+    # Route, and again with wider pin landings where a pin finds no crossing
     nets = {shape.net for shape in shapes}
     signals = [port for port in ports if port not in SUPPLIES]
-    routes, reserved = route_cell(template, name, geometry, shapes, nets, signals)
-    wires = route_boxes(template, geometry, routes)
-    paint_metal1(cell, template, geometry, routes)
+    for wide in (False, True):
+        routes, reserved, ties = route_cell(template, name, geometry, shapes, nets, signals, wide)
+        wires = route_boxes(template, geometry, routes)
+        stubs = rail_ties(template, geometry, routes, ties)
+        for net, _, stub in stubs:
+            wires.setdefault(net, []).append(stub)
+        try:
+            labels = pin_labels(template, geometry, signals, reserved, routes, shapes, wires)
+            break
+        except LayoutError:
+            if wide:
+                raise
 
-    # Label the signal pins on track crossings
-    for port in signals:
-        if port in reserved:
-            box = pin_patch(template, geometry, *reserved[port])
-        else:
-            box = pin_box(template, geometry, port, routes, shapes, wires)
-        wires.setdefault(port, []).append(box)
+    # Draw the wires, rail ties and pins
+    paint_metal1(cell, template, geometry, routes)
+    for net, top, stub in stubs:
+        rail_contact(cell, template, stub[0], top=top)
+        cell.paint("li", *stub)
+    for port, box in labels.items():
         cell.label(port, "li", *box)
 
     # Close the gaps inside each net, which li.3 counts as spacing
@@ -278,6 +291,22 @@ def draw(template, name, placement, ports):
         for box in closed(pieces, template.li_space):
             cell.paint("li", *box)
     return cell
+
+
+def pin_labels(template, geometry, signals, reserved, routes, shapes, wires):
+    """A label box for each signal pin on a track crossing, added to the pin's wires."""
+    labels = {}
+    for port in signals:
+        if port in reserved:
+            i, j, reach = reserved[port]
+            box = pin_patch(template, geometry, i, j)
+            if reach:
+                wires.setdefault(port, []).append(cover(box, square(template, geometry, i, j - 1)))
+        else:
+            box = pin_box(template, geometry, port, routes, shapes, wires)
+        wires.setdefault(port, []).append(box)
+        labels[port] = box
+    return labels
 
 
 def contact_columns(uses):
@@ -341,11 +370,13 @@ def near(first, second, space):
     return dx < space and dy < space
 
 
-def route_cell(template, name, geometry, shapes, nets, pins=()):
+def route_cell(template, name, geometry, shapes, nets, pins=(), wide=False):
     """Terminals and blockages of the fixed shapes on the router's grid, then the routes.
 
     Each pin takes a point of its own shapes on a track, and the point below it too,
-    because the pin's landing reaches a unit under the grid's square.
+    because the pin's landing reaches a unit under the grid's square. With wide, a pin
+    may also take a point one row above its shapes, and a point below that only its
+    own shapes crowd.
     """
     columns = (geometry.width - geometry.grid_x) // geometry.step_x + 1
     rows = (template.height - geometry.grid_y) // geometry.step_y + 1
@@ -355,11 +386,11 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
     blocked = {"li": set(), "m1": set()}
 
     # Sort each point into owned, blocked or free
+    edge = -(-space // 2)
     for i in range(columns):
         for j in range(rows):
             # Keep half the spacing from every side, where a neighbour's li1 mirrors this cell's
             box = square(template, geometry, i, j)
-            edge = -(-space // 2)
             if min(box[0], box[1], geometry.width - box[2], template.height - box[3]) < edge:
                 blocked["li"].add((i, j))
                 continue
@@ -405,6 +436,26 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
         if railed:
             terminals[net].append(railed)
 
+    # Give a supply that has no shape on its rail the grid row nearest the rail
+    ties = {}
+    owner = {point: net for net, points in owned.items() for point in points}
+    inner_rows = [j for j in range(rows) if edge <= square(template, geometry, 0, j)[1] <= template.height - edge - template.cut]
+    for net, j in ((GROUND, inner_rows[0]), (POWER, inner_rows[-1])):
+        if not terminals.get(net) or any(shape.railed for shape in shapes if shape.net == net):
+            continue
+        points = {
+            (i, j)
+            for i in range(columns)
+            if (i, j) not in blocked["li"]
+            and owner.get((i, j), net) == net
+            and square(template, geometry, i, j)[2] <= geometry.width - square(template, geometry, 0, j)[0]
+        }
+        if not points:
+            raise LayoutError(f"{name}: net {net} finds no free point of the routing grid under its rail")
+        terminals[net].append(points)
+        owned[net] |= points
+        ties[net] = points
+
     # Keep met1 off the rails and the cell sides
     for i in range(columns):
         for j in range(rows):
@@ -421,30 +472,71 @@ def route_cell(template, name, geometry, shapes, nets, pins=()):
     # Reserve a landing for each pin before the routes take the room
     reserved = {}
     owner = {point: net for net, points in owned.items() for point in points}
+    def crowded(pin, point):
+        """A point of the grid lies near the cell's edge or near a shape of another net."""
+        box = square(template, geometry, *point)
+        if min(box[0], box[1], geometry.width - box[2], template.height - box[3]) < edge:
+            return True
+        return any(near(box, shape.box, space) for shape in shapes if shape.net != pin)
+
     for pin in pins:
         choices = []
         pin_shapes = [shape.box for shape in shapes if shape.net == pin]
         touching = [point for point in owned.get(pin, ()) if any(overlaps(square(template, geometry, *point), box) for box in pin_shapes)]
-        for i, j in sorted(touching):
-            below = (i, j - 1)
-            if (geometry.x(i) - geometry.grid_x) % template.track_x_pitch or j == 0:
-                continue
-            patch = pin_patch(template, geometry, i, j)
-            if patch[0] < template.side_margin or patch[2] > geometry.width - template.side_margin:
-                continue
-            if below in blocked["li"] or owner.get(below, pin) != pin:
-                continue
-            if any(owner.get((i + step, j - 1), pin) != pin for step in (-1, 1)):
-                continue
-            choices.append((abs(j - rows // 2), i, j))
+
+        # Land on the shapes, or one row above them where they hold no crossing
+        for reach in (0, 1) if wide else (0,):
+            for i, j in sorted((i, j + reach) for i, j in touching):
+                below = (i, j - 1)
+                if (geometry.x(i) - geometry.grid_x) % template.track_x_pitch or j == 0 or j >= rows:
+                    continue
+                if reach and (
+                    crowded(pin, (i, j)) or any(owner.get((i + step, j), pin) != pin for step in (-1, 0, 1))
+                ):
+                    continue
+                patch = pin_patch(template, geometry, i, j)
+                if patch[0] < template.side_margin or patch[2] > geometry.width - template.side_margin:
+                    continue
+                # The landing reaches a unit into the point below, which only the pin's own shapes may crowd
+                if crowded(pin, below) or owner.get(below, pin) != pin or (not wide and below in blocked["li"]):
+                    continue
+                if any(owner.get((i + step, j - 1), pin) != pin for step in (-1, 1)):
+                    continue
+                choices.append((reach, below in blocked["li"], abs(j - rows // 2), i, j))
         if choices:
-            _, i, j = min(choices)
-            reserved[pin] = (i, j)
-            owned[pin].add((i, j - 1))
-            owner[(i, j - 1)] = pin
+            reach, _, _, i, j = min(choices)
+            reserved[pin] = (i, j, reach)
+            for point in ((i, j), (i, j - 1)):
+                owned[pin].add(point)
+                owner[point] = pin
+                blocked["li"].discard(point)
 
     problem = {net: route.Net(terminals[net], owned[net]) for net in sorted(nets)}
-    return route.route(grid, blocked, problem, cell=name), reserved
+    return route.route(grid, blocked, problem, cell=name), reserved, ties
+
+
+def rail_ties(template, geometry, routes, ties):
+    """Rail contacts of the routes that end under a rail, one for each run of neighbouring points."""
+    cut = template.cut
+    boxes = []
+    for net, points in sorted(ties.items()):
+        found = routes.nets[net]
+        used = sorted({point for pair in found.li_edges for point in pair if point in points})
+        runs = []
+        for point in used:
+            if runs and point[0] == runs[-1][-1][0] + 1:
+                runs[-1].append(point)
+            else:
+                runs.append([point])
+        for run in runs:
+            i, j = run[(len(run) - 1) // 2]
+            left, bottom, right, top = square(template, geometry, i, j)
+            if net == POWER:
+                stub = (left, min(bottom, template.height - template.rail_cut_high), right, template.height - template.rail_cut_low)
+            else:
+                stub = (left, template.rail_cut_low, right, max(top, template.rail_cut_high))
+            boxes.append((net, net == POWER, stub))
+    return boxes
 
 
 def via_pad(template, geometry, i, j):

@@ -179,17 +179,23 @@ class Template:
         raise TemplateError(f"device {model} has no band in template {self.name}")
 
     @property
+    def max_width(self):
+        """Widest cell that fits between two taps.
+
+        Taps are one-site cells at most taps.pitch apart, so a cell is at most
+        tap_pitch - site_width wide, in whole sites.
+        """
+        return (self.tap_pitch - self.site_width) // self.site_width * self.site_width
+
+    @property
     def max_columns(self):
         """Most gate columns of a cell that fits between two taps.
 
-        Taps are one-site cells at most taps.pitch apart, so a cell is at most
-        tap_pitch - site_width wide. A cell of C columns is drawn
-        2 * side_margin + 2 * diff_contact_side + cut + gate_pitch * C wide,
-        rounded up to whole sites.
+        A cell of C columns without breaks is drawn
+        2 * side_margin + 2 * diff_contact_side + cut + gate_pitch * C wide.
         """
-        sites = (self.tap_pitch - self.site_width) // self.site_width
         fixed = 2 * self.side_margin + 2 * self.diff_contact_side + self.cut
-        return max(0, (sites * self.site_width - fixed) // self.gate_pitch)
+        return max(0, (self.max_width - fixed) // self.gate_pitch)
 
     def magic_type(self, model):
         try:

@@ -1,0 +1,5 @@
+* Output net spelled y on one device and Y on the other
+.subckt CASE_CLASH A VGND VNB VPB VPWR Y
+XMN1 y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+.ends

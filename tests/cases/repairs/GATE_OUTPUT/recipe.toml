@@ -1,0 +1,5 @@
+drive = 1
+rated_load_ff = 20
+pins = { A = "input", Y = "output", Z = "output" }
+pair = []
+restoring = ["XMN1", "XMN2"]
