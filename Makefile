@@ -7,6 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4 TAP
 BUILD := build
 
+SOURCES := $(wildcard unfold_pass/*.py) templates/unfold15t.toml
+
 .PHONY: all cells views check test signoff study clean
 
 all: cells
@@ -18,9 +20,12 @@ $(VENV)/bin/unfold-pass: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# Build every cell
-cells: $(VENV)/bin/unfold-pass
-	unfold-pass build $(CELLS)
+# Build every cell whose schematic, recipe, rule table or generator changed
+cells: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/recipe.toml) $(SOURCES) $(VENV)/bin/unfold-pass
+	unfold-pass build --build $(BUILD) $*
 
 # Copy built views into their committed folders
 views:
