@@ -13,6 +13,10 @@ from .fold import Finger, fold_device
 EXACT_LIMIT = 14
 # Most trails that the Euler placer joins in every order, chaining more greedily
 JOIN_LIMIT = 4
+# Most greedy chains that the Euler placer builds from one set of trails
+CHAIN_LIMIT = 16
+# Most start nets from which the Euler placer cuts a row into trails
+START_LIMIT = 16
 # Joined orders that get the columns of the other row inserted
 KEPT_JOINS = 4
 # The odd nodes of a row meet at this node, which no net name can equal
@@ -319,41 +323,134 @@ def row_trails(fingers, start=None):
     return found
 
 
+def row_step(ends, finger):
+    """Least breaks of a row for each end it can leave open, after one more finger."""
+    if finger is None:
+        return ends
+    return {
+        right: min(count + (last is not None and last != left) for last, count in ends.items())
+        for _, left, right, _ in turns(finger)
+    }
+
+
+def extend(state, columns):
+    """A score state after more columns, which adds up to score(orient(columns so far)).
+
+    It holds each row's least breaks by open end, and the least clashes by last contact use.
+    """
+    n_ends, p_ends, uses = state
+    for column in columns:
+        n_ends = row_step(n_ends, column.n)
+        p_ends = row_step(p_ends, column.p)
+        uses = {use: min(cost + clashes(last, use) for last, cost in uses.items()) for use in contact_uses(column)}
+    return n_ends, p_ends, uses
+
+
+# Score state of no columns
+EMPTY = ({None: 0}, {None: 0}, {(None, None): 0})
+
+
+def state_score(state):
+    return sum(min(part.values()) for part in state)
+
+
+def joined_score(before, after):
+    """Score of the columns of one state followed by those of another state built from the right."""
+    total = 0
+    for first, second in zip(before[:2], after[:2]):
+        total += min(
+            one + other + (left is not None and right is not None and left != right)
+            for left, one in first.items()
+            for right, other in second.items()
+        )
+    return total + min(
+        one + other + clashes(left, right) for left, one in before[2].items() for right, other in after[2].items()
+    )
+
+
+def start_nets(fingers):
+    """Nets that a row's trails begin at: none, then the nets by name, at most START_LIMIT."""
+    return ([None] + sorted({net for finger in fingers for net in nets(finger)}))[:START_LIMIT]
+
+
+def trail_sets(columns, lead):
+    """Trails of the lead row from each start net, as pieces of columns, each set of pieces once."""
+    by_finger = {getattr(column, lead): column for column in columns if getattr(column, lead) is not None}
+    fingers = list(by_finger)
+    seen = set()
+    for start in start_nets(fingers):
+        pieces = [
+            [by_finger[finger if finger in by_finger else flipped(finger)] for finger in trail]
+            for trail in row_trails(fingers, start)
+        ]
+        key = frozenset(min(tuple(map(id, piece)), tuple(map(id, reversed(piece)))) for piece in pieces)
+        if key not in seen:
+            seen.add(key)
+            yield pieces
+
+
 def joins(pieces):
-    """Orders of pieces, each piece forwards or backwards."""
+    """Orders of pieces, each piece forwards or backwards, with their scores.
+
+    More than JOIN_LIMIT pieces are chained greedily, at most CHAIN_LIMIT chains. A piece of one
+    column reads the same backwards, so a chain adds it forwards only.
+    """
+    directed = {
+        (index, back): list(reversed(piece)) if back else piece
+        for index, piece in enumerate(pieces)
+        for back in (False, True)
+    }
+    # Score pieces from the right
+    tails = {step: extend(EMPTY, reversed(piece)) for step, piece in directed.items()}
+
     if len(pieces) <= JOIN_LIMIT:
+        # Share states between orders
+        heads = {(): EMPTY}
         for order in itertools.permutations(range(len(pieces))):
             for backwards in itertools.product((False, True), repeat=len(pieces)):
-                yield [
-                    column
-                    for index, back in zip(order, backwards)
-                    for column in (reversed(pieces[index]) if back else pieces[index])
-                ]
+                steps = tuple(zip(order, backwards))
+                for depth in range(1, len(steps)):
+                    if steps[:depth] not in heads:
+                        heads[steps[:depth]] = extend(heads[steps[: depth - 1]], directed[steps[depth - 1]])
+                total = joined_score(heads[steps[:-1]], tails[steps[-1]]) if steps else 0
+                yield total, [column for step in steps for column in directed[step]]
         return
 
-    # Chain greedily from every piece in both directions
-    for first in range(len(pieces)):
-        for turned in (False, True):
-            chain = list(reversed(pieces[first]) if turned else pieces[first])
-            left = [index for index in range(len(pieces)) if index != first]
-            while left:
-                options = [
-                    (score(orient(chain + (list(reversed(pieces[index])) if back else pieces[index]))), index, back)
-                    for index in left
-                    for back in (False, True)
-                ]
-                _, index, back = min(options)
-                chain += list(reversed(pieces[index])) if back else pieces[index]
-                left.remove(index)
-            yield chain
+    # Chain greedily from first pieces
+    firsts = [(first, turned) for first in range(len(pieces)) for turned in (False, True)]
+    for first, turned in firsts[:CHAIN_LIMIT]:
+        chain = list(directed[first, turned])
+        state = extend(EMPTY, chain)
+        left = [index for index in range(len(pieces)) if index != first]
+        while left:
+            options = [
+                (joined_score(state, tails[index, back]), index, back)
+                for index in left
+                for back in (False, True)
+                if not back or len(pieces[index]) > 1
+            ]
+            _, index, back = min(options)
+            chain += directed[index, back]
+            state = extend(state, directed[index, back])
+            left.remove(index)
+        yield state_score(state), chain
 
 
 def insert(order, extra):
-    """Add columns one at a time where each costs least."""
+    """Add columns one at a time where each costs least, the first such place among equals."""
     order = list(order)
     for column in extra:
-        options = [order[:index] + [column] + order[index:] for index in range(len(order) + 1)]
-        order = list(best(orient(option) for option in options).columns)
+        # Score every prefix and suffix
+        prefixes = [EMPTY]
+        for placed in order:
+            prefixes.append(extend(prefixes[-1], [placed]))
+        suffixes = [EMPTY]
+        for placed in reversed(order):
+            suffixes.append(extend(suffixes[-1], [placed]))
+        suffixes.reverse()
+        costs = [joined_score(extend(prefixes[index], [column]), suffixes[index]) for index in range(len(order) + 1)]
+        index = costs.index(min(costs))
+        order = list(orient(order[:index] + [column] + order[index:]).columns)
     return order
 
 
@@ -369,31 +466,15 @@ def euler(columns):
 
     candidates = []
     for lead in ("n", "p"):
-        leading = [column for column in columns if getattr(column, lead) is not None]
         rest = [column for column in columns if getattr(column, lead) is None]
-        by_finger = {getattr(column, lead): column for column in leading}
-        fingers = list(by_finger)
-        starts = [None] + sorted({net for finger in fingers for net in nets(finger)})
 
-        # Join the trails from each start
-        orders = []
-        seen = set()
-        for start in starts:
-            pieces = [
-                [by_finger[finger if finger in by_finger else flipped(finger)] for finger in trail]
-                for trail in row_trails(fingers, start)
-            ]
-            key = tuple(tuple(id(column) for column in piece) for piece in pieces)
-            if key in seen:
-                continue
-            seen.add(key)
-            for order in joins(pieces):
-                orders.append(orient(order))
+        # Join the trails of each start
+        orders = [order for pieces in trail_sets(columns, lead) for order in joins(pieces)]
 
         # Keep the best joins and add the lone columns to them
-        ranked = sorted(range(len(orders)), key=lambda index: (score(orders[index]), index))
+        ranked = sorted(range(len(orders)), key=lambda index: (orders[index][0], index))
         for index in ranked[:KEPT_JOINS]:
-            candidates.append(orient(insert(orders[index].columns, rest)))
+            candidates.append(orient(insert(orient(orders[index][1]).columns, rest)))
 
     # Prefer the netlist's order among equals
     position = {column_name(column): index for index, column in enumerate(columns)}
