@@ -104,6 +104,10 @@ def report(path, template=None, out=None):
         print(f"{subckt.name}: {len(columns)} columns, {recipe_text}", file=out)
         scores = []
         for placer in ("euler", "exact"):
+            if placer == "exact" and len(columns) > place.EXACT_LIMIT:
+                scores.append([placer, "not run"])
+                print(f"\nExact placement not run: the exact placer takes at most {place.EXACT_LIMIT} columns", file=out)
+                continue
             placement = place.PLACERS[placer](columns)
             value = place.score(placement)
             scores.append([placer, value])
@@ -256,9 +260,11 @@ def document(results, started, seconds):
         "labelled with gate, flavour and width. In each class of equal width and flavour it joins the odd "
         "nodes to a virtual net, so that an Euler circuit exists, and cuts the circuit at the virtual net "
         "into the fewest trails. The trails of one row give the column order of their columns, and are "
-        f"joined in every order and direction when there are at most {place.JOIN_LIMIT}, and greedily "
-        "otherwise. The columns with no finger in that row are then added one at a time where they cost "
-        "least. Both rows lead in turn, from each start net, and the best placement is kept. The fingers "
+        f"joined in every order and direction when there are at most {place.JOIN_LIMIT}, and otherwise "
+        f"greedily, from at most {place.CHAIN_LIMIT} first trails and directions. The columns with no finger "
+        "in that row are then added one at a time where they cost least. Both rows lead in turn, from no "
+        f"start net and then from each net by name, at most {place.START_LIMIT} starts in all, and the best "
+        "placement is kept. The fingers "
         "of a column order are turned for the fewest breaks, and among equal counts so that the n and p "
         "fingers of a column meet the same net (an inverter's drains line up).",
         "",
