@@ -73,11 +73,12 @@ def test_unknown_model_named(rules):
 
 
 def test_copies_alternate(rules):
-    device = make_device("MN1", "sky130_fd_pr__nfet_01v8", 115, multiplier=2, fingers=2)
+    # w is the whole device's, so nf=2 draws two 1.15 um fingers, each folded in two
+    device = make_device("MN1", "sky130_fd_pr__nfet_01v8", 230, multiplier=2, fingers=2)
     fingers = fold_device(device, rules)
     assert [finger.width for finger in fingers] == [58, 57] * 4
     assert [finger.index for finger in fingers] == list(range(8))
-    assert sum(finger.width for finger in fingers) == 115 * 2 * 2
+    assert sum(finger.width for finger in fingers) == 230 * 2
 
     # Check orientation
     for finger in fingers:
@@ -98,5 +99,5 @@ def test_fold_cell(rules):
     # Check totals per device
     for device in cell.devices:
         own = [finger for finger in fingers if finger.device == device.name]
-        assert sum(finger.width for finger in own) == device.width * device.fingers * device.multiplier
-    assert [finger.width for finger in fingers] == [78] * 4 + [226] * 4
+        assert sum(finger.width for finger in own) == device.width * device.multiplier
+    assert [finger.width for finger in fingers] == [78] * 4 + [113] * 4

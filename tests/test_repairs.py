@@ -45,6 +45,8 @@ REFUSED = {
     "GATE_OUTPUT": "pins.Z is an output, but no drain or source of GATE_OUTPUT reaches it",
     "RESTORING_P": "restoring names XMP1, a p device",
     "unfold15t_frame_16": "cell name unfold15t_frame_16 is taken",
+    "ONE_GATE_24": "the cell is drawn 33.12 um wide, more than the 27.14 um that fits between two taps",
+    "ONE_GATE_57": "the cell is drawn 78.66 um wide, more than the 27.14 um that fits between two taps",
 }
 
 

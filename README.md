@@ -64,6 +64,8 @@ The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, folds t
 
 It prints the count of Magic's `drc(full)` check and keeps it in `build/run/INV_8/drc_full.txt`. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
 
+`--cells FOLDER` reads the schematics from another folder (`tests/cases/repairs`, say) and `--build FOLDER` writes into another build folder. `make` builds a cell again only when its schematic, its recipe, the rule table or the generator's sources are newer than its GDS.
+
 The build removes the cell's three views before it starts and moves the new ones in from the run folder only after every step has passed, so a build that fails or is stopped leaves no view of that cell. A second build of the same cell while one runs is refused (the lock is `build/run/INV_8.lock`). A cell name may hold letters, digits and underscores only.
 
 The build stops with a message when:
@@ -98,7 +100,17 @@ The reader refuses, with the file and line, a schematic or recipe that the templ
 | a channel length other than 0.15 um | every gate is drawn 0.15 um long |
 | an n device whose body is not VNB, or a p device whose body is not VPB | bodies are the wells that the taps tie |
 | a device, or a whole row, that needs more than 57 columns | a cell must fit between two taps 28 um apart |
+| two spellings of one net that differ only in case (`y` and `Y`) | SPICE names ignore case, and the layout would draw two nets |
+| a body net (VNB or VPB) on a drain, gate or source | the bodies are tied through the wells and taps only |
+| a `w` that does not split into `nf` fingers on the 0.01 um grid | `w` is the whole device's width, drawn as `nf` fingers of `w / nf` |
+| an output pin that no drain or source reaches | an output must be driven |
+| a p device named in `restoring` | only n devices take the restoring flavour |
+| a `rated_load_ff` that is not a finite positive number | |
 | a file that is not UTF-8 text | |
+
+The drawing refuses a cell drawn wider than the 27.14 um (59 sites) that fits between two taps, and gives both widths, because diffusion breaks widen a cell beyond its column count. A cell name that starts with `unfold15t_frame_`, in any case, is refused too, because the generator writes its frames under those names.
+
+A net name keeps the schematic's spelling in the pins, the LEF and the fault patches. A gate or diffusion on VGND or VPWR away from its own rail (the gate of a tie cell, a p device that passes VGND) is routed to the rail. Where no shape of that supply already reaches its rail, the route ends on the grid row next to the rail and an mcon ties it there.
 
 The rule table's loader refuses a zero length (except the track origins), and a Magic type in `devices.magic` that is not a transistor type which the writer draws.
 
@@ -122,7 +134,7 @@ Every number of the template is kept in `templates/unfold15t.toml`. The site is 
 
 Columns sit one gate pitch (0.46 um) apart. A diffusion break in either row puts three pitches between the two gates, so that the diffusions keep 0.27 um (difftap.3). Two neighbouring gate contacts of different nets on one contact row are put two pitches apart, so that their poly pads keep 0.21 um (poly.2). Every other step keeps the contact columns on the routing grid's even columns. Neighbouring gates of one net on one contact row share a poly bar and one contact.
 
-The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the diffusion contacts, and 0.34 um in y on the li1 tracks. It routes on li1 and straps crossings on met1. A grid point near the fixed li1 of one net belongs to that net, and a point near two nets is blocked. Each signal pin first reserves a point of its own li1 over a track crossing, with the point below it, because the pin's landing reaches a unit under the grid's square. Gaps under the spacing inside one net are closed after routing, on li1 and on met1. The in-cell met1 stays 0.07 um inside the cell's sides and clear of the rails.
+The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the diffusion contacts, and 0.34 um in y on the li1 tracks. It routes on li1 and straps crossings on met1. A grid point near the fixed li1 of one net belongs to that net, and a point near two nets is blocked. Each signal pin first reserves a point of its own li1 over a track crossing, with the point below it, because the pin's landing reaches a unit under the grid's square. Where a pin then finds no crossing clear of other nets, the cell is routed again, and the pin may take a crossing one row above its own li1, or a point below that only its own li1 crowds. Gaps under the spacing inside one net are closed after routing, on li1 and on met1. The in-cell met1 stays 0.07 um inside the cell's sides and clear of the rails.
 
 | Cell | Columns | Breaks | Grid | Rip-ups | Vias | Routing time (s) |
 |---|---|---|---|---|---|---|
