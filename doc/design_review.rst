@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14) and of the cases found while building (B1 to B12), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12) and of the schematics that built with exit 0 and then failed sign-off (P1 to P13), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -192,3 +192,73 @@ These cases were shown by runs on the first landed cells. Each one that needs a 
      - XOR2_4 as sized on its schematic gave tpLH / tpHL = 1.169 on the arc from B with A high after extraction, over the locked 1.1.
      - The SUM keeper was widened from 0.69 to 1.00 um and the B inverter's p device from 1.48 to 2.10 um, after a sweep of the extracted cell with ``signoff sim``. The arcs now span 0.948 to 1.085.
      - signoff ``spec`` row ``skew_XOR2_4``.
+   * - R25
+     - Folding net names to lower case to mend a ``y`` and ``Y`` clash would rename ``SUM``, which the ``xor_pass_contact`` patch matches, and would give the LEF pins other names than the Verilog's.
+     - The schematic's spelling is kept everywhere. Names are compared without case only to find a clash, and a clash is refused with both spellings (P5).
+     - ``tests/test_repairs.py`` (``CASE_CLASH``); signoff ``faults`` (``xor_pass_contact`` is still caught by ``lvs:XOR2_4``).
+
+Schematics that built and then failed sign-off
+----------------------------------------------
+
+A probe of the generator found schematics that built with exit 0 and then failed signoff's ``drc`` or ``lvs``, and a placer that did not finish. Each case is a cell in ``tests/cases/repairs/``. A case that is drawn is built and judged by signoff's ``drc``, ``lvs`` and ``lef`` on a scratch configuration in ``tests/test_repairs.py``. A case that is refused is built there too, and its message is checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - A NAND2 whose four devices carry ``m=2`` built, and ``lvs`` found 4 devices against 2 and 9 nets against 8. The series node ``n1`` appears twice inside one diffusion island, and the drawing counted each island's nets as a set, so neither region of ``n1`` was contacted. A NOR2 failed the same way.
+     - Every region of a net is counted, so a net with two regions is contacted in both and routed.
+     - ``NAND2_M2`` and ``NOR2_M2`` drawn, clean in ``drc``, ``lvs`` and ``lef``.
+   * - P2
+     - A chain of 30 lvt devices of rising width on one gate built at 41.40 um, and 24 inverters of rising width at 33.12 um. Only the column count was checked, and ``drc`` reported LU.2 and LU.3.
+     - The drawing refuses a cell drawn wider than the 27.14 um (59 sites) that fits between two taps 28 um apart, and gives both widths.
+     - ``CHAIN30_LVT`` and ``CHAIN24_INV`` refused; ``tests/test_repairs.py`` draws a cell at exactly 27.14 um and refuses one at 27.60 um.
+   * - P3
+     - A tie cell drawn as one p device with its gate on VGND built, and ``lvs`` failed, because the gate was never tied to the ground rail. An n device passing VPWR and a p device passing VGND failed alike.
+     - A supply shape away from its rail is routed to a shape of the same supply on the rail. Where there is none, the route ends on the grid row next to the rail, and an mcon 0.10 to 0.27 um inside the edge ties it there, one for each run of neighbouring points.
+     - ``TIE_HIGH``, ``TIE_LOW``, ``N_ON_VPWR`` and ``P_ON_VGND`` drawn and clean; signoff ``abutment`` on the four was clean in a scratch run; the tie stubs by hand.
+   * - P4
+     - ``nf=2`` on a device drew each finger at the full ``w``, and ``lvs`` reported twice the width.
+     - ``w`` is the whole device's width, as in the kit's netlists, and each of the ``nf`` fingers is ``w / nf`` wide. A ``w`` that does not split on the 0.01 um grid is refused with the device.
+     - ``INV_NF2`` (1.30 um in two fingers) drawn and clean; ``INV_NF2_NARROW`` (0.65 um) refused.
+   * - P5
+     - ``y`` on one device and ``Y`` on another built as two nets.
+     - A clash is refused with both spellings (R25).
+     - ``CASE_CLASH`` refused.
+   * - P6
+     - An n device with its source on VNB built, and its diffusion floated.
+     - A body net on a drain, gate or source is refused.
+     - ``BODY_SOURCE`` and ``BODY_GATE`` refused.
+   * - P7
+     - A cell named ``unfold15t_frame_16`` built and overwrote the frame of every 16-site cell.
+     - Names that start with ``unfold15t_frame_``, in any case, are refused before anything is written.
+     - ``unfold15t_frame_16`` refused, and two other spellings.
+   * - P8
+     - N unconnected lvt devices on one gate took 0.5, 9.2, 29 and 70 s in the Euler placer for N = 8, 16, 20 and 24, and had not finished after 600 s at N = 40. Every start net gave the trails in another order, each order was chained from every piece, and each choice re-oriented the whole chain.
+     - Sets of trails with the same pieces are joined once. A join or an insertion is scored from states carried along the order, which gives the same score as orienting the whole order. The starts (16) and the greedy chains (16) are bounded by count. The library's placements and the study's scores are unchanged.
+     - ``tests/test_place_limits.py`` (one-gate cells of 24 and 57 devices, each count at and past its limit); ``ONE_GATE_24`` and ``ONE_GATE_57`` refused for their width.
+   * - P9
+     - ``rated_load_ff = inf`` was accepted.
+     - A load that is not finite and positive is refused.
+     - ``tests/test_repairs.py`` (``inf``, ``-inf``, ``nan`` refused, 1.7e308 kept).
+   * - P10
+     - ``restoring`` could name a p device.
+     - It is refused with the device's name.
+     - ``RESTORING_P`` refused.
+   * - P11
+     - An output pin that only gates touch became ``DIRECTION OUTPUT`` in the LEF.
+     - An output that no drain or source reaches is refused.
+     - ``GATE_OUTPUT`` refused.
+   * - P12
+     - A second ``make`` with nothing changed rebuilt every cell.
+     - Each cell's GDS depends on its schematic, its recipe, the rule table and the generator's sources.
+     - ``tests/test_makefile.py`` (dry runs on a copy of the tree).
+   * - P13
+     - An AOI21 with random widths was refused with "pin A1 finds no track crossing on its own li1". A gate contact between two diffusion strips of other nets holds a track crossing whose point below is crowded by the contact's own pad.
+     - Where a pin finds no crossing, the cell is routed again, and the pin may take a crossing one row above its own li1 or a point below that only its own li1 crowds. Cells whose pins fit as before keep their layout.
+     - ``AOI21_RANDOM`` drawn and clean.
