@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass import build, draw, netlist, place, route, template, tracks
+from unfold_pass import build, draw, place, route, template, tracks
 from unfold_pass.fold import Finger
 from unfold_pass.layout import LayoutError
 

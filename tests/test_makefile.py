@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4", "TAP"]
+CELLS = ["INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"]
 OLD, BUILT, NEW = 1_000_000_000, 1_100_000_000, 1_200_000_000
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from unfold_pass import cli, fold, layout, netlist, place, study, template
+from unfold_pass import cli, fold, netlist, place, study, template
 from unfold_pass.fold import Finger
 from unfold_pass.place import Column, Placement
 

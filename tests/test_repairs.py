@@ -1,9 +1,5 @@
 # Repair cases: schematics that must be drawn clean or refused
 
-import json
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +12,7 @@ from unfold_pass.layout import LayoutError
 from unfold_pass.netlist import NetlistError, check_recipe, read_cell, read_recipe
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from scratch_signoff import items_of, judge  # noqa: E402
 from test_draw import PORTS, inverter_columns  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,49 +145,14 @@ def test_rail_ties_at_the_top(rules):
 @pytest.fixture(scope="module")
 def judged(tmp_path_factory):
     """Every drawn case and TAP, built into a scratch project and judged by signoff's drc, lvs and lef."""
-    folder = tmp_path_factory.mktemp("repairs")
-    for name in DRAWN:
-        shutil.copytree(CASES / name, folder / "cells" / name)
-    shutil.copytree(ROOT / "cells" / "TAP", folder / "cells" / "TAP")
-    (folder / "lef").mkdir()
-    shutil.copy(ROOT / "lef" / "unfold15t.tlef", folder / "lef")
-
-    # Build every cell
-    for name in DRAWN + ["TAP"]:
-        print(f"building {name}")
-        build.build(name, folder / "build", folder / "cells")
-        shutil.copy(folder / "build" / "lef" / f"{name}.lef", folder / "lef")
-
-    # Judge them on a scratch configuration
-    cells = ", ".join(f'"{name}"' for name in DRAWN + ["TAP"])
-    (folder / "signoff").mkdir()
-    (folder / "signoff" / "scratch.toml").write_text(
-        'kind = "cells"\nkit = "sky130"\n[library]\n'
-        f"cells = [{cells}]\n"
-        'layout = "build/gds/{cell}.gds"\nschematic = "cells/{cell}/{cell}.cdl"\n'
-        'lef = ["lef/{cell}.lef", "lef/unfold15t.tlef"]\ntap = "TAP"\n'
-    )
-    print("running signoff on the scratch configuration")
-    result = subprocess.run(
-        ["signoff", "run", "signoff/scratch.toml", "--only", ",".join(CHECKS)],
-        cwd=folder,
-        capture_output=True,
-        text=True,
-        env={**os.environ},
-    )
-    print(result.stdout[-3000:])
-    print(result.stderr[-3000:])
-    report = folder / "build" / "signoff" / "scratch" / "report.json"
-    assert report.is_file(), "signoff wrote no report"
-    return json.loads(report.read_text())
+    sources = {name: CASES for name in DRAWN}
+    sources["TAP"] = ROOT / "cells"
+    return judge(tmp_path_factory.mktemp("repairs"), sources, CHECKS)
 
 
 @pytest.mark.parametrize("name", DRAWN)
 @pytest.mark.parametrize("check", CHECKS)
 def test_drawn_case_passes(judged, name, check):
-    assert check in judged["checks"], f"signoff ran no {check}"
-    items = [item for item in judged["checks"][check]["items"] if item["name"] == name or item["name"].startswith(f"{name}/")]
-    for item in items:
-        print(check, item["name"], item["status"], item.get("text", ""))
+    items = items_of(judged, check, name)
     assert items, f"signoff's {check} has no item of {name}"
     assert all(item["status"] == "pass" for item in items)

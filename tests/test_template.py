@@ -258,3 +258,40 @@ def test_magic_type_not_a_device(value):
 @pytest.mark.parametrize("value", ["scnmos", "scnfet"])
 def test_magic_device_type_or_alias_loads(value):
     assert parse(magic(value), SOURCE).magic_type("sky130_fd_pr__nfet_01v8") == value
+
+
+# Filler widths
+def test_fillers_load(rules):
+    assert rules.fillers == {"FILL1": 1, "FILL4": 4}
+
+
+@pytest.mark.parametrize(
+    "value, expected",
+    [
+        ("{ FILL1 = 0 }", "FILL1 = 0 is not a whole number of sites"),
+        ("{ FILL1 = 1.5 }", "FILL1 = 1.5 is not a whole number of sites"),
+        ("{ FILL1 = true }", "FILL1 = True is not a whole number of sites"),
+        ("{}", "is not a table of cells and their widths in sites"),
+        ('"FILL1"', "is not a table of cells and their widths in sites"),
+    ],
+    ids=["zero", "fraction", "boolean", "empty", "string"],
+)
+def test_filler_width_refused(value, expected):
+    message = problem(edit("fillers.cells", value))
+    print(message)
+    assert message.startswith(f"{SOURCE}: fillers.cells: ")
+    assert expected in message
+
+
+def test_one_site_filler_loads():
+    assert parse(edit("fillers.cells", "{ FILL1 = 1 }"), SOURCE).fillers == {"FILL1": 1}
+
+
+def test_flow_settings(rules):
+    settings = template.flow_settings(rules)
+    print(settings)
+    assert "set site unfold15t\n" in settings
+    assert "set row_height 5.1\n" in settings
+    assert "set fillers {FILL4 FILL1}\n" in settings
+    # tapcell puts taps twice its distance apart, so 14 um gives the 28 um pitch
+    assert "set tap_distance 14.0\n" in settings

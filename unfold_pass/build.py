@@ -65,6 +65,8 @@ def draw(name, template, cells):
         if subckt.devices:
             raise BuildError(f"{name}: a tap holds no devices")
         return layout.tap(template, name), [(port, "bidirectional", SUPPLIES[port]) for port in subckt.ports]
+    if name in template.fillers or not subckt.devices:
+        return filler(name, subckt, template), [(port, "bidirectional", SUPPLIES[port]) for port in subckt.ports]
     recipe = netlist.read_recipe(recipe_path)
     netlist.check_recipe(recipe, subckt, template)
 
@@ -72,6 +74,34 @@ def draw(name, template, cells):
     placement, _ = place.place_cell(subckt, recipe, template, placer="euler")
     cell = draw_cell(template, name, placement, subckt.ports)
     return cell, ports(subckt, recipe)
+
+
+def filler(name, subckt, template):
+    """Frame of a filler, once its schematic holds the four supplies and nothing else."""
+    where = f"{subckt.source}:{subckt.line}"
+    if name not in template.fillers:
+        known = ", ".join(f"{cell} ({sites} {'site' if sites == 1 else 'sites'})" for cell, sites in template.fillers.items())
+        raise BuildError(
+            f"{where}: {name} holds no device, but a cell without devices is the tap {template.tap_cell} "
+            f"or a filler of the template: {known}"
+        )
+    if subckt.devices:
+        device = subckt.devices[0]
+        raise BuildError(f"{subckt.source}:{device.line}: {name} is a filler, so it holds no device, but it holds {device.name}")
+    if subckt.ports != tuple(SUPPLIES):
+        raise BuildError(
+            f"{where}: filler {name} has ports {' '.join(subckt.ports) or 'none'}, not {' '.join(SUPPLIES)}"
+        )
+    return layout.filler(template, name, template.fillers[name])
+
+
+def lef_class(name, template):
+    """LEF class of a tap, a filler or a logic cell."""
+    if name == template.tap_cell:
+        return "CORE WELLTAP"
+    if name in template.fillers:
+        return "CORE SPACER"
+    return "CORE"
 
 
 def check_name(name):
@@ -131,8 +161,7 @@ def build_views(name, where, template, cells, magic_command):
         sources.append(path)
 
     # Finish in Magic
-    lef_class = "CORE WELLTAP" if name == template.tap_cell else "CORE"
-    properties = {"LEFclass": lef_class, "LEFsite": template.name, "LEFsymmetry": "X Y"}
+    properties = {"LEFclass": lef_class(name, template), "LEFsite": template.name, "LEFsymmetry": "X Y"}
     outputs = {key: path.format(name=name) for key, path in MAGIC_OUTPUTS.items()}
     count = magic.finish(name, sources, where["run"], outputs, port_list, properties, magic_command)
 

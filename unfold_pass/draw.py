@@ -517,7 +517,6 @@ def route_cell(template, name, geometry, shapes, nets, pins=(), wide=False):
 
 def rail_ties(template, geometry, routes, ties):
     """Rail contacts of the routes that end under a rail, one for each run of neighbouring points."""
-    cut = template.cut
     boxes = []
     for net, points in sorted(ties.items()):
         found = routes.nets[net]

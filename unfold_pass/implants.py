@@ -1,5 +1,6 @@
 # Implant step
 
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -7,6 +8,10 @@ import gdstk
 from . import units
 from .errors import UnfoldError
 from .kit import LICON, NSDM, POLY, PR_BOUNDARY, PSDM
+from .magfile import TIMESTAMP
+
+# Date of every finished GDS, the written cells' timestamp
+DATE = datetime.datetime.fromtimestamp(TIMESTAMP, datetime.timezone.utc).replace(tzinfo=None)
 
 
 class ImplantError(UnfoldError):
@@ -59,7 +64,7 @@ def add(source, target, name, template, tap=False):
     if problems:
         raise ImplantError(f"{name}: " + "; ".join(problems))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(target))
+    library.write_gds(str(target), timestamp=DATE)
     return pattern
 
 

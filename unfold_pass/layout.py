@@ -77,6 +77,15 @@ def cut_column(template, low, high, end):
     return low + (high - low - height) // 2, count
 
 
+def filler(template, name, sites):
+    """Frame, rails, bodies and their labels, with no device."""
+    width = sites * template.site_width
+    cell = new_cell(template, name)
+    place_frame(cell, template, sites)
+    rails_and_bodies(cell, template, width)
+    return cell
+
+
 def tap(template, name):
     """Well tap: p tap to VGND near the bottom, n tap to VPWR near the top."""
     width = template.site_width

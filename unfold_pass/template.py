@@ -37,6 +37,7 @@ SCHEMA = {
         "magic": "map",
     },
     "taps": {"cell": "name", "pitch": "length"},
+    "fillers": {"cells": "sites"},
     "rules": {
         "cut": "length",
         "cut_pitch": "length",
@@ -112,6 +113,7 @@ class Template:
     magic_types: dict
     tap_cell: str
     tap_pitch: int
+    fillers: dict
     cut: int
     cut_pitch: int
     diff_contact_end: int
@@ -222,6 +224,7 @@ FIELDS = {
     ("devices", "magic"): "magic_types",
     ("taps", "cell"): "tap_cell",
     ("taps", "pitch"): "tap_pitch",
+    ("fillers", "cells"): "fillers",
 }
 
 
@@ -240,6 +243,13 @@ def to_units(key, value):
 def check_value(key, kind, value):
     if kind == "length":
         return to_units(key, value)
+    if kind == "sites":
+        if not isinstance(value, dict) or not value:
+            raise TemplateError(f"{key}: {value!r} is not a table of cells and their widths in sites")
+        for name, sites in value.items():
+            if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+                raise TemplateError(f"{key}: {name} = {sites!r} is not a whole number of sites")
+        return dict(value)
     if kind == "name":
         if not isinstance(value, str) or not value:
             raise TemplateError(f"{key}: {value!r} is not a name")
@@ -345,3 +355,23 @@ def load(name="unfold15t", folder=TEMPLATES):
     except UnicodeDecodeError as exc:
         raise TemplateError(f"{path}: not UTF-8 text, byte {exc.start} is {exc.object[exc.start]:#04x}") from None
     return parse(text, str(path))
+
+
+def flow_settings(template):
+    """Tcl settings of the block flow that the template owns, lengths in um."""
+    values = {
+        "site": template.name,
+        "row_height": units.to_um(template.height),
+        "site_width": units.to_um(template.site_width),
+        "rail_width": units.to_um(template.rail_width),
+        "tap_cell": template.tap_cell,
+        "fillers": "{" + " ".join(sorted(template.fillers, key=lambda name: -template.fillers[name])) + "}",
+        # tapcell puts taps twice its distance apart in a row
+        "tap_distance": units.to_um(template.tap_pitch) / 2,
+    }
+    return "".join(f"set {key} {value}\n" for key, value in values.items())
+
+
+if __name__ == "__main__":
+    print("# Written by python -m unfold_pass.template from the rule table", end="\n")
+    print(flow_settings(load()), end="")

@@ -1,0 +1,3 @@
+* Filler of a width that the template does not draw
+.subckt FILL2 VGND VNB VPB VPWR
+.ends
