@@ -1,17 +1,25 @@
 # unfold15t library
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 VENV := .venv
 PYTHON3 := $(shell command -v python3.11 || command -v python3)
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4 TAP
+CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4 TAP FILL1 FILL4
 BUILD := build
+BLOCK := $(BUILD)/block
+TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+TECHNOLOGY := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+BLOCK_LEFS := lef/unfold15t.tlef $(CELLS:%=$(BUILD)/lef/%.lef)
+TIMEFORMAT := %R s elapsed, %U s user, %S s system
+export TIMEFORMAT
 
 SOURCES := $(wildcard unfold_pass/*.py) templates/unfold15t.toml
 
-.PHONY: all cells views check test signoff study clean
+.PHONY: all cells block views check test signoff study clean
 
-all: cells
+all: cells block
 
 # Set up the Python environment
 $(VENV)/bin/unfold-pass: pyproject.toml
@@ -27,6 +35,31 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/recipe.toml) $(SOURCES) $(VENV)/bin/unfold-pass
 	unfold-pass build --build $(BUILD) $*
 
+# Map, place and route the block
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/shifter.v: block/rtl/shifter.sv block/map.tcl block/techmap.v block/cells.v
+	@echo "== mapping"
+	time TMPDIR=/tmp BLOCK_NETLIST=$@ yosys -q -c block/map.tcl
+
+$(BLOCK)/settings.tcl: templates/unfold15t.toml unfold_pass/template.py $(VENV)/bin/unfold-pass
+	mkdir -p $(BLOCK)
+	$(PYTHON) -m unfold_pass.template > $@
+
+$(BLOCK)/6_final.odb: $(BLOCK)/shifter.v $(BLOCK)/settings.tcl flow/block.tcl $(BLOCK_LEFS)
+	@echo "== place and route"
+	time BLOCK_SETTINGS=$(BLOCK)/settings.tcl BLOCK_NETLIST=$< BLOCK_TOP=shifter BLOCK_OUT=$(BLOCK) \
+	  BLOCK_LEFS="$(BLOCK_LEFS)" TECH_LEF=$(TECH_LEF) BLOCK_THREADS=$$(nproc) \
+	  openroad -exit -no_init flow/block.tcl > $(BLOCK)/block.log 2>&1 || { tail -20 $(BLOCK)/block.log; exit 1; }
+	grep -E '^block: ' $(BLOCK)/block.log
+	grep -E '^Total (wire length|number of vias) =' $(BLOCK)/block.log | tail -2
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb flow/merge_gds.py $(CELLS:%=$(BUILD)/gds/%.gds)
+	@echo "== block GDS"
+	time $(PYTHON) flow/merge_gds.py --def $(BLOCK)/6_final.def --design shifter \
+	  --lef $(TECH_LEF) $(BLOCK_LEFS:%=--lef %) --cells "$(CELLS)" --gds $(BUILD)/gds \
+	  --technology $(TECHNOLOGY) --output $@
+
 # Copy built views into their committed folders
 views:
 	mkdir -p lef
@@ -37,7 +70,7 @@ check: test signoff
 test: $(VENV)/bin/unfold-pass
 	$(PYTHON) -m pytest tests
 
-signoff: $(VENV)/bin/unfold-pass
+signoff: $(VENV)/bin/unfold-pass block
 	signoff run signoff/unfold.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

@@ -11,9 +11,9 @@ make
 make check
 ```
 
-`make` creates a Python environment in `.venv`, installs the package and builds every cell into `build/`. `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
+`make` creates a Python environment in `.venv`, installs the package, builds every cell into `build/` and then maps, places and routes the block (`make cells` and `make block` do each part alone). `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
 
-The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD and the sign-off command `signoff` on the PATH, and `PDK_ROOT` and `PDK` set to the sky130A kit. `.ci/run` checks this before it builds.
+The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD, Yosys and the sign-off command `signoff` on the PATH, `PDK_ROOT` and `PDK` set to the sky130A kit, and `FLOW_HOME` set to OpenROAD-flow-scripts' `flow` folder, whose sky130hd KLayout technology gives the block's GDS layers. `.ci/run` checks this before it builds.
 
 ## Sign-off
 
@@ -30,7 +30,8 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 | XOR2_4 | X = A ^ B | A and B inverters, lvt pass network, cross-coupled p keepers, two-inverter buffer | 24 | drawn |
 | GDIAND2_4 | X = A & B | true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 20 | drawn |
 | TAP | n tap to VPWR, p tap to VGND | | 1 | drawn |
-| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO, FILL1, FILL4 | second ring | | | `todo:cell:NAME` in `signoff/pending` |
+| FILL1, FILL4 | row filler | rails, nwell band and implants, no device | 1, 4 | drawn |
+| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO | second ring | | | `todo:cell:NAME` in `signoff/pending` |
 
 Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's detailed placer keeps it in a flipped (MX) row. The site keeps `SYMMETRY Y`.
 
