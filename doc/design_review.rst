@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12) and of the schematics that built with exit 0 and then failed sign-off (P1 to P13), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13) and of the first block (R15, R19, R20 and T1), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -262,3 +262,33 @@ A probe of the generator found schematics that built with exit 0 and then failed
      - An AOI21 with random widths was refused with "pin A1 finds no track crossing on its own li1". A gate contact between two diffusion strips of other nets holds a track crossing whose point below is crowded by the contact's own pad.
      - Where a pin finds no crossing, the cell is routed again, and the pin may take a crossing one row above its own li1 or a point below that only its own li1 crowds. Cells whose pins fit as before keep their layout.
      - ``AOI21_RANDOM`` drawn and clean.
+
+The first block
+---------------
+
+These findings of the review of the block, and the tap distance, are covered by ``make block`` and signoff's ``routed`` check on the shifter and parity block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R15
+     - With a library of an inverter, a mux, an XOR and an AND only, Yosys's ``abc -liberty`` cannot find a buffer, and OpenROAD's resizer and clock tree synthesis stop with "no buffers found".
+     - The block maps with ``abc -g AND,XOR,MUX`` and a techmap of the project's own onto GDIAND2_4, XOR2_4, MUX2_4 and INV_8, and ``flow/block.tcl`` places and routes it with no resizer and no clock tree. ABC runs its default script without ``dc2``, because that step broke the multiplexers into AND gates (68 cells against 40).
+     - ``tests/test_block_map.py`` (only the four cells, no constant, the netlist proven equal to the RTL with a SAT miter, a techmap without its AND rule fails); signoff ``routed``.
+   * - R19
+     - Row gaps without fillers leave floating nwell islands (nwell.2a, nwell.4, LU.3, hvi.5, and "port vpwr lacks pfet_01v8 body" in lvs), and cells of neighbouring rows that meet at a corner beside a gap break nsdm.1 and nsdm.2.
+     - FILL1 and FILL4 carry the rails, the row cells' nwell band and their NSDM and PSDM, with a schematic of the four supply ports, and ``filler_placement`` fills every gap. A scratch run of the block without fillers showed these faults in signoff's ``routed``.
+     - ``tests/test_fillers.py`` (signoff ``drc``, ``lvs``, ``lef`` and ``abutment`` on both fillers); signoff ``routed``.
+   * - R20
+     - A plain rotate with parity maps onto MUX2 and XOR2 alone, and ``routed`` needs an instance of every listed cell with devices.
+     - A zero-filling shift brings AND gates, and the choice of odd or even parity brings an inverter, with no constant in the RTL.
+     - ``tests/test_block_map.py`` (the mapped netlist holds every logic cell of the sign-off list; a rotate-only RTL lacks GDIAND2_4 and the check names it); signoff ``routed`` (``uses/``).
+   * - T1
+     - ``tapcell -distance D`` puts taps 2 D apart in a row and staggers alternate rows, so a distance of 28 um leaves taps 56 um apart. A trial before the block, outside the project, saw LU.2 and LU.3 in Magic's deck with it.
+     - ``flow/block.tcl`` reads the distance from the rule table as half the 28 um tap pitch, 14 um.
+     - ``tests/test_template.py`` (the flow's settings); signoff ``routed`` (Magic's LU.2 and LU.3 are clean).

@@ -291,7 +291,6 @@ def test_flow_settings(rules):
     settings = template.flow_settings(rules)
     print(settings)
     assert "set site unfold15t\n" in settings
-    assert "set row_height 5.1\n" in settings
     assert "set fillers {FILL4 FILL1}\n" in settings
     # tapcell puts taps twice its distance apart, so 14 um gives the 28 um pitch
     assert "set tap_distance 14.0\n" in settings

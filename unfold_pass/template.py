@@ -361,7 +361,6 @@ def flow_settings(template):
     """Tcl settings of the block flow that the template owns, lengths in um."""
     values = {
         "site": template.name,
-        "row_height": units.to_um(template.height),
         "site_width": units.to_um(template.site_width),
         "rail_width": units.to_um(template.rail_width),
         "tap_cell": template.tap_cell,

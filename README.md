@@ -47,6 +47,39 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 
 Every figure comes from the extracted layout. Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells. Kit areas are those of sky130_fd_sc_hd on its 9-track row.
 
+## Block
+
+The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its result (`block/rtl/shifter.sv`). A `rotate` input chooses a rotate or a zero-filling shift, and an `odd` input chooses which count of ones sets `parity`, so the block uses every logic cell and its RTL holds no constant.
+
+| Port | Direction | Function |
+|---|---|---|
+| `data[7:0]` | input | the word to shift |
+| `amount[2:0]` | input | shift left by 0 to 7 bits |
+| `rotate` | input | 1 rotates, 0 shifts in zeros |
+| `odd` | input | 1 sets `parity` for an odd count of ones in `result`, 0 for an even count |
+| `result[7:0]` | output | the shifted word |
+| `parity` | output | the parity flag |
+
+`make block` runs three steps into `build/block/`:
+
+1. Yosys (`block/map.tcl`) reads the RTL with `read_slang`, maps it with `abc -g AND,XOR,MUX` and puts the gates onto GDIAND2_4, XOR2_4, MUX2_4 and INV_8 with `block/techmap.v`. ABC runs its default script without `dc2`, which broke the multiplexers into AND gates. The script fails when another cell type or a constant remains.
+2. OpenROAD (`flow/block.tcl`) floorplans on `unfold15t` rows with the hd platform's tracks, places TAP with `tapcell -distance 14`, builds a power grid of met1 follow-pins 0.62 um wide with met4 and met5 straps, places the cells, fills the gaps with FILL4 and FILL1, and routes on met1 to met5. It has no resizer and no clock tree, because the library has no buffer yet. The site, rail width, tap cell, tap distance and fillers come from the rule table (`python -m unfold_pass.template`). It stops when detailed routing leaves a violation.
+3. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
+
+Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` on this machine (8 cores) gave:
+
+| Figure | Value |
+|---|---|
+| Logic cells | 24 MUX2_4, 8 XOR2_4, 7 GDIAND2_4, 1 INV_8 |
+| Taps and fillers | 28 TAP, 213 FILL4, 88 FILL1 |
+| Core area | 3969.43 um2 |
+| Utilisation | 44.4% with taps, 42.8% logic cells alone |
+| Wire length | 2010 um, on met1 to met3 |
+| Vias | 309 |
+| Detailed routing | 0 violations, 9.7 s |
+| `make block` | 10 s in all, 22 s of CPU |
+| Signoff `routed` | 431 devices match in lvs; no violation in Magic's or KLayout's DRC |
+
 ## Building one cell
 
 ```
