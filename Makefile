@@ -12,6 +12,7 @@ BLOCK := $(BUILD)/block
 TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 TECHNOLOGY := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
 BLOCK_LEFS := lef/unfold15t.tlef $(CELLS:%=$(BUILD)/lef/%.lef)
+MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 TIMEFORMAT := %R s elapsed, %U s user, %S s system
 export TIMEFORMAT
 
@@ -36,11 +37,23 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/recipe.toml) $(SOURC
 	unfold-pass build --build $(BUILD) $*
 
 # Map, place and route the block
-block: $(BLOCK)/6_final.gds
+block: $(BLOCK)/proof.log $(BLOCK)/6_final.gds $(BLOCK)/simulation.log
 
 $(BLOCK)/shifter.v: block/rtl/shifter.sv block/map.tcl block/techmap.v block/cells.v
 	@echo "== mapping"
 	time TMPDIR=/tmp BLOCK_NETLIST=$@ yosys -q -c block/map.tcl
+
+# Prove the mapped netlist equal to the RTL
+$(BLOCK)/proof.log: $(BLOCK)/shifter.v block/prove.tcl block/rtl/shifter.sv $(CELLS:%=$(BUILD)/gds/%.gds)
+	@echo "== equivalence proof"
+	time TMPDIR=/tmp BLOCK_NETLIST=$< BLOCK_MODELS="$(MODELS)" yosys -q -c block/prove.tcl | tee $@.part
+	mv $@.part $@
+
+# Simulate the routed netlist against the RTL
+$(BLOCK)/simulation.log: $(BLOCK)/6_final.odb block/simulate.sh block/shifter_tb.v block/rtl/shifter.sv $(CELLS:%=$(BUILD)/gds/%.gds)
+	@echo "== gate-level simulation"
+	time TMPDIR=/tmp BLOCK_NETLIST=$(BLOCK)/6_final.v BLOCK_MODELS="$(MODELS)" BLOCK_WORK=$(BLOCK) block/simulate.sh | tee $@.part
+	mv $@.part $@
 
 $(BLOCK)/settings.tcl: templates/unfold15t.toml unfold_pass/template.py $(VENV)/bin/unfold-pass
 	mkdir -p $(BLOCK)
@@ -62,8 +75,8 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb flow/merge_gds.py $(CELLS:%=$(BUILD)/
 
 # Copy built views into their committed folders
 views:
-	mkdir -p lef
-	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/; done
+	mkdir -p lef verilog
+	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/; cp $(BUILD)/verilog/$$cell.v verilog/; done
 
 check: test signoff
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13) and of the first block (R15, R19, R20 and T1), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1) and of the cells' function (F1, F2 and R23), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -292,3 +292,27 @@ These findings of the review of the block, and the tap distance, are covered by 
      - ``tapcell -distance D`` puts taps 2 D apart in a row and staggers alternate rows, so a distance of 28 um leaves taps 56 um apart. A trial before the block, outside the project, saw LU.2 and LU.3 in Magic's deck with it.
      - ``flow/block.tcl`` reads the distance from the rule table as half the 28 um tap pitch, 14 um.
      - ``tests/test_template.py`` (the flow's settings); signoff ``routed`` (Magic's LU.2 and LU.3 are clean).
+
+Cell function
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - S and A0 exchanged on the devices of MUX2_4 in its schematic, with its ports, recipe and model unchanged, give a cell of another function that passes ``drc``, ``lvs`` and ``lef``, since lvs compares the layout with the same schematic. A scratch run of the patched cell passed all three.
+     - The recipe states the function once, the build writes the Verilog model from it, and signoff's ``logic`` check simulates the extracted cell against the model at every configured corner.
+     - signoff ``faults``: ``mux2_swap`` is caught by ``logic:MUX2_4`` (26 of 96 steps differ at tt); ``logic`` passes for the four logic cells at all four corners.
+   * - F2
+     - A mapped netlist that is not the RTL's function would still place, route and pass ``routed``, which compares the layout with that netlist only.
+     - ``make block`` proves the mapped netlist equal to the RTL with Yosys's ``equiv_make``, ``equiv_simple`` and ``equiv_induct`` over the cells' models (9 of 9 outputs proven), and runs the routed netlist against the RTL in Icarus Verilog through all 8192 input vectors. Either failing stops ``make block``.
+     - ``tests/test_block_check.py`` (the proof and the simulation pass, and both fail with INV_8 modelled as a buffer); ``make block`` in ``.ci/run``.
+   * - R23
+     - OpenROAD's ``write_verilog`` keeps TAP, FILL4 and FILL1 and leaves supply pins unconnected, so Icarus stops on an unknown module where only logic cells have models.
+     - TAP and the fillers get empty models with their supply ports, and no model uses a supply pin.
+     - ``tests/test_function.py`` (empty models); the routed netlist's simulation in ``make block``.

@@ -7,7 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
-from . import implants, layout, magfile, magic, netlist, place
+from . import function, implants, layout, magfile, magic, netlist, place
 from .draw import draw as draw_cell
 from .errors import UnfoldError
 from .netlist import SUPPLIES
@@ -17,7 +17,7 @@ from .template import load
 CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 # Views of a cell, as named inside its run folder
-VIEWS = {"mag": "views/{name}.mag", "lef": "views/{name}.lef", "gds": "views/{name}.gds"}
+VIEWS = {"mag": "views/{name}.mag", "lef": "views/{name}.lef", "gds": "views/{name}.gds", "verilog": "views/{name}.v"}
 MAGIC_OUTPUTS = {
     "mag": VIEWS["mag"],
     "lef": VIEWS["lef"],
@@ -40,6 +40,7 @@ def paths(name, build):
         "mag": build / "mag" / f"{name}.mag",
         "lef": build / "lef" / f"{name}.lef",
         "gds": build / "gds" / f"{name}.gds",
+        "verilog": build / "verilog" / f"{name}.v",
     }
 
 
@@ -74,6 +75,23 @@ def draw(name, template, cells):
     placement, _ = place.place_cell(subckt, recipe, template, placer="euler")
     cell = draw_cell(template, name, placement, subckt.ports)
     return cell, ports(subckt, recipe)
+
+
+def cell_model(name, template, cells):
+    """Verilog model of a cell, or None where its recipe states no function.
+
+    A tap or filler has an empty model with its supply ports.
+    """
+    folder = Path(cells) / name
+    subckt = netlist.read_cell(folder / f"{name}.cdl", name, template)
+    if name == template.tap_cell or name in template.fillers or not subckt.devices:
+        return function.model(name, subckt.ports, dict.fromkeys(subckt.ports, "input"), None, subckt.source)
+    recipe = netlist.read_recipe(folder / "recipe.toml")
+    expressions = netlist.cell_function(recipe, subckt)
+    if expressions is None:
+        return None
+    directions = {port: recipe.pins.get(port, "input") for port in subckt.ports}
+    return function.model(name, subckt.ports, directions, expressions, recipe.source)
 
 
 def filler(name, subckt, template):
@@ -144,6 +162,7 @@ def build(name, build_folder="build", cells="cells", magic_command="magic", temp
 def build_views(name, where, template, cells, magic_command):
     try:
         cell, port_list = draw(name, template, cells)
+        model = cell_model(name, template, cells)
     except UnfoldError as exc:
         raise BuildError(f"{name}: {exc}") from None
 
@@ -170,6 +189,13 @@ def build_views(name, where, template, cells, magic_command):
     views = {key: run / path.format(name=name) for key, path in VIEWS.items()}
     implants.add(run / outputs["gds"], views["gds"], name, template, tap=name == template.tap_cell)
     (run / "drc_full.txt").write_text(f"{count}\n")
+
+    # Write the Verilog model
+    if model is None:
+        print(f"{name}: the recipe states no function, so no Verilog model is written", flush=True)
+        del views["verilog"]
+    else:
+        views["verilog"].write_text(model)
 
     # Move the views into place, the shared frame first
     frame_target = where["mag"].parent / sources[1].name

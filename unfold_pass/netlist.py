@@ -7,6 +7,7 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
+from . import function as function_module
 from . import template as template_module
 from . import units
 from .errors import UnfoldError
@@ -26,6 +27,8 @@ PIN_KINDS = ("input", "output")
 IGNORED_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
 
 RECIPE_KEYS = ("drive", "rated_load_ff", "pins", "pair", "restoring")
+# A recipe without a function gives a cell with no Verilog model
+OPTIONAL_KEYS = ("function",)
 
 
 class NetlistError(UnfoldError):
@@ -75,6 +78,8 @@ class Recipe:
     pair: list[tuple[str, str]]
     restoring: list[str]
     source: str = dataclasses.field(default="recipe", compare=False)
+    function: str | None = None
+    function_line: int = dataclasses.field(default=0, compare=False)
 
 
 def statements(text, source):
@@ -345,14 +350,15 @@ def name_list(value, key, source):
 
 def read_recipe(path):
     source = str(path)
+    text = read_text(path)
     try:
-        data = tomllib.loads(read_text(path))
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as exc:
         raise NetlistError(f"{source}: {exc}") from None
 
     # Check keys
     for key in data:
-        if key not in RECIPE_KEYS:
+        if key not in RECIPE_KEYS + OPTIONAL_KEYS:
             raise NetlistError(f"{source}: unknown key {key}")
     for key in RECIPE_KEYS:
         if key not in data:
@@ -383,6 +389,13 @@ def read_recipe(path):
             raise NetlistError(f"{source}: pair[{index}] does not name exactly two devices")
     restoring = name_list(data["restoring"], "restoring", source)
 
+    # Find the function's line for messages
+    function = data.get("function")
+    lines = [number for number, line in enumerate(text.splitlines(), start=1) if re.match(r"\s*function\s*=", line)]
+    function_line = lines[0] if lines else 0
+    if function is not None and not isinstance(function, str):
+        raise NetlistError(f"{source}:{function_line}: function is not a string")
+
     return Recipe(
         drive=drive,
         rated_load_ff=float(load),
@@ -390,6 +403,8 @@ def read_recipe(path):
         pair=[tuple(partners) for partners in pair],
         restoring=restoring,
         source=source,
+        function=function,
+        function_line=function_line,
     )
 
 
@@ -438,6 +453,9 @@ def check_recipe(recipe, subckt, template=None):
         if subckt.device(name).model == template.pull_up_device:
             raise NetlistError(f"{source}: restoring names {name}, a p device; only n devices take the restoring flavour")
 
+    # Read the function against the pins
+    cell_function(recipe, subckt)
+
     # Keep pass and restoring n devices on their own flavours
     for device in subckt.devices:
         if device.model == template.pull_up_device:
@@ -446,3 +464,15 @@ def check_recipe(recipe, subckt, template=None):
         if device.model != wanted:
             kind = "restoring" if device.name in recipe.restoring else "pass"
             raise NetlistError(f"{source}: {device.name} is a {kind} device, so it must be {wanted}, not {device.model}")
+
+
+def cell_function(recipe, subckt):
+    """Each output's expression, from the recipe's function, or None where the recipe has none."""
+    if recipe.function is None:
+        return None
+    inputs = [port for port in subckt.ports if recipe.pins.get(port) == "input"]
+    outputs = [port for port in subckt.ports if recipe.pins.get(port) == "output"]
+    try:
+        return function_module.parse(recipe.function, inputs, outputs, f"{recipe.source}:{recipe.function_line}")
+    except function_module.FunctionError as exc:
+        raise NetlistError(str(exc)) from None

@@ -1,0 +1,6 @@
+drive = 1
+rated_load_ff = 20
+pins = { A = "input", B = "input", Y = "output", Z = "output" }
+function = "Y = !A; Z = ~B"
+pair = []
+restoring = ["XMN1", "XMN2"]

@@ -1,0 +1,11 @@
+// GDIAND2_4 model, written by unfold-pass build from cells/GDIAND2_4/recipe.toml
+module GDIAND2_4 (A, B, VGND, VNB, VPB, VPWR, X);
+  input A;
+  input B;
+  input VGND;
+  input VNB;
+  input VPB;
+  input VPWR;
+  output X;
+  assign X = A & B;
+endmodule

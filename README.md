@@ -13,7 +13,7 @@ make check
 
 `make` creates a Python environment in `.venv`, installs the package, builds every cell into `build/` and then maps, places and routes the block (`make cells` and `make block` do each part alone). `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
 
-The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD, Yosys and the sign-off command `signoff` on the PATH, `PDK_ROOT` and `PDK` set to the sky130A kit, and `FLOW_HOME` set to OpenROAD-flow-scripts' `flow` folder, whose sky130hd KLayout technology gives the block's GDS layers. `.ci/run` checks this before it builds.
+The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD, Yosys, Icarus Verilog and the sign-off command `signoff` on the PATH, `PDK_ROOT` and `PDK` set to the sky130A kit, and `FLOW_HOME` set to OpenROAD-flow-scripts' `flow` folder, whose sky130hd KLayout technology gives the block's GDS layers. `.ci/run` installs Icarus Verilog where it is missing and checks the rest before it builds.
 
 ## Sign-off
 
@@ -60,11 +60,13 @@ The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its re
 | `result[7:0]` | output | the shifted word |
 | `parity` | output | the parity flag |
 
-`make block` runs three steps into `build/block/`:
+`make block` runs five steps into `build/block/`:
 
 1. Yosys (`block/map.tcl`) reads the RTL with `read_slang`, maps it with `abc -g AND,XOR,MUX` and puts the gates onto GDIAND2_4, XOR2_4, MUX2_4 and INV_8 with `block/techmap.v`. ABC runs its default script without `dc2`, which broke the multiplexers into AND gates. The script fails when another cell type or a constant remains.
 2. OpenROAD (`flow/block.tcl`) floorplans on `unfold15t` rows with the hd platform's tracks, places TAP with `tapcell -distance 14`, builds a power grid of met1 follow-pins 0.62 um wide with met4 and met5 straps, places the cells, fills the gaps with FILL4 and FILL1, and routes on met1 to met5. It has no resizer and no clock tree, because the library has no buffer yet. The site, rail width, tap cell, tap distance and fillers come from the rule table (`python -m unfold_pass.template`). It stops when detailed routing leaves a violation.
-3. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
+3. Yosys (`block/prove.tcl`) proves the mapped netlist, read with the cells' Verilog models, equal to the RTL with `equiv_make`, `equiv_simple` and `equiv_induct`. An unproven output stops the build.
+4. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
+5. Icarus Verilog (`block/simulate.sh`, `block/shifter_tb.v`) runs the routed netlist that OpenROAD writes, with the cells' models, against the RTL through all 8192 input vectors. It prints each mismatch and stops on any, and on a run of fewer vectors.
 
 Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` on this machine (8 cores) gave:
 
@@ -79,6 +81,8 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Detailed routing | 0 violations, 9.7 s |
 | `make block` | 10 s in all, 22 s of CPU |
 | Signoff `routed` | 431 devices match in lvs; no violation in Magic's or KLayout's DRC |
+| Equivalence proof | 9 of 9 outputs proven, 0.1 s |
+| Gate-level simulation | 8192 vectors, 0 mismatches, 0.2 s |
 
 ## Building one cell
 
@@ -95,6 +99,7 @@ The command reads `cells/INV_8/INV_8.cdl` and `cells/INV_8/recipe.toml`, folds t
 | `build/mag/INV_8.mag` | the cell as Magic saved it |
 | `build/lef/INV_8.lef` | the LEF abstract |
 | `build/gds/INV_8.gds` | the finished GDS with the template's implants, which sign-off judges |
+| `build/verilog/INV_8.v` | the Verilog model, from the recipe's `function` |
 
 It prints the count of Magic's `drc(full)` check and keeps it in `build/run/INV_8/drc_full.txt`. A lone cell shows Magic's tap rules (nwell.4, LU.2 and LU.3), because taps are separate cells.
 
@@ -110,7 +115,13 @@ The build stops with a message when:
 - the ports of the cell's `.ext` file or LEF differ from the schematic's, in name or order,
 - Magic does not reach the end of its script, in which case the message gives the last error lines of `build/run/INV_8/magic.log`.
 
-`make views` copies the built LEF files into `lef/`, where sign-off compares them with a fresh build.
+`make views` copies the built LEF files into `lef/` and the models into `verilog/`, where sign-off compares them with a fresh build.
+
+## Function and Verilog model
+
+The recipe states a cell's function once, as `function = "X = S ? A1 : A0"`. An expression holds the cell's input pins, the constants 0 and 1, `!` or `~`, `&`, `^`, `|` and `? :`, which bind in that order as in Verilog, and parentheses. A cell with more outputs gives each one its own assignment, separated by `;`. The build refuses, with the recipe's file and line, a function that cannot be parsed, names a pin that is not an input, leaves an output or an input out, or assigns an output twice.
+
+The build writes the model `build/verilog/NAME.v` from it: one module with the schematic's ports in their order, the supplies as inputs that the model does not use, and one `assign` for each output. TAP, FILL1 and FILL4 get empty modules with their supply ports. A recipe without `function` gives no model, and the build says so. Whether the transistors compute the function is judged by signoff's `logic` check on the extracted netlist, at every configured corner.
 
 ## Placing a netlist
 
