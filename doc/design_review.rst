@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1) and of the cells' function (F1, F2 and R23), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23) and of the balance with wire resistance (R21, R22 and R26), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -316,3 +316,27 @@ Cell function
      - OpenROAD's ``write_verilog`` keeps TAP, FILL4 and FILL1 and leaves supply pins unconnected, so Icarus stops on an unknown module where only logic cells have models.
      - TAP and the fillers get empty models with their supply ports, and no model uses a supply pin.
      - ``tests/test_function.py`` (empty models); the routed netlist's simulation in ``make block``.
+
+Balance with wire resistance
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R21
+     - Signoff extracts capacitance only by default. With ``parasitics = "rc"`` the XOR2_4 of the first cells read 0.930 to 1.103 at tt, past its locked 1.1, and INV_8 read 1.052 against 0.998 with capacitance only.
+     - Every logic cell is judged with ``parasitics = "rc"``. INV_8's n fingers went from 0.83 to 0.77 um (1.004). XOR2_4's B arcs were slow on the falling edge of B, which opens its pass devices only through the B inverter, so the pass device of SUM_B from A is gated by a second inverter of B and the B inverter's p device is 2.27 um (0.971 to 1.039). The sizes came from sweeps of the extracted cell with ``signoff sim ... --corner tt_025C_1v80``, one thread a run.
+     - signoff ``spec`` rows ``skew_`` and the levels rows, all met on the extraction with resistance.
+   * - R22
+     - The extraction with resistance slows the spec group, and the plan's budget allowed for neither it nor the 60 minutes on 2 cores of the product brief.
+     - ``.ci/run`` prints each stage's time and the run's CPU minutes. The spec group took 45 s with capacitance only and 105 s with resistance on 8 cores, in ``make check``. The whole of ``.ci/run`` took 9.8 CPU minutes with capacitance only.
+     - ``.ci/run``'s stage times and CPU minutes, given in each closing note.
+   * - R26
+     - ``parasitics = "rc"`` for the whole library also covers TAP, FILL1 and FILL4, where Magic's resistance extraction can fail on cells with no device.
+     - The three keep ``parasitics = "c"`` in their own ``[[cell]]`` entries. ``signoff run --only pex,spec`` was run with every listed cell before the change landed, and ``pex`` passed for all seven.
+     - signoff ``pex``.

@@ -27,7 +27,7 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 |---|---|---|---|---|
 | INV_8 | Y = !A | one inverter | 8 | drawn |
 | MUX2_4 | X = S ? A1 : A0 | S inverter, two transmission gates, two-inverter buffer | 16 | drawn |
-| XOR2_4 | X = A ^ B | A and B inverters, lvt pass network, cross-coupled p keepers, two-inverter buffer | 24 | drawn |
+| XOR2_4 | X = A ^ B | A and B inverters, a second B inverter for one pass device, lvt pass network, cross-coupled p keepers, two-inverter buffer | 25 | drawn |
 | GDIAND2_4 | X = A & B | true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 20 | drawn |
 | TAP | n tap to VPWR, p tap to VGND | | 1 | drawn |
 | FILL1, FILL4 | row filler | rails, nwell band and implants, no device | 1, 4 | drawn |
@@ -39,13 +39,26 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 
 | Cell | Area (um2) | Nearest kit cell (um2) | Wiring (fF) | tpLH (ps) | tpHL (ps) | tpLH / tpHL at tt | Worst settle (ns) |
 |---|---|---|---|---|---|---|---|
-| INV_8 | 18.77 | inv_8, 11.26 | 5.82 | 112.1 | 112.3 | 0.998 | 0.31 |
-| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.54 | 226 to 270 | 224 to 262 | 1.006 to 1.030 | 0.53 |
-| XOR2_4 | 56.30 | xor2_4, 27.53 | 18.81 | 283 to 322 | 280 to 305 | 0.948 to 1.085 | 0.65 |
-| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.85 | 243 to 252 | 252 to 253 | 0.961 to 0.996 | 0.53 |
+| INV_8 | 18.77 | inv_8, 11.26 | 5.84 | 136.9 | 136.5 | 1.004 | 0.39 |
+| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.54 | 260 to 311 | 260 to 305 | 0.997 to 1.019 | 0.62 |
+| XOR2_4 | 58.65 | xor2_4, 27.53 | 21.10 | 327 to 395 | 320 to 381 | 0.971 to 1.039 | 0.79 |
+| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.85 | 282 to 293 | 282 to 285 | 1.000 to 1.029 | 0.63 |
 | TAP | 2.35 | | 0.49 | | | | |
+| FILL1 | 2.35 | | 0.51 | | | | |
+| FILL4 | 9.38 | | 1.30 | | | | |
 
-Every figure comes from the extracted layout. Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells. Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.912 to 1.072, XOR2_4 0.879 to 1.089, GDIAND2_4 1.000 to 1.077). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+
+Wire resistance slows every cell by about a fifth and moves its balance, so the balance is judged on the extraction with resistance. Both extractions of the present layouts at tt, from `signoff sim` on `signoff/unfold.toml` and on a copy without `parasitics = "rc"`:
+
+| Cell | tpLH / tpHL, capacitance only | tpLH / tpHL, with resistance | tpLH (ps), capacitance only | tpLH (ps), with resistance |
+|---|---|---|---|---|
+| INV_8 | 0.945 | 1.004 | 112.0 | 136.9 |
+| MUX2_4 | 1.006 to 1.030 | 0.997 to 1.019 | 226 to 270 | 260 to 311 |
+| XOR2_4 | 0.982 to 1.037 | 0.971 to 1.039 | 283 to 344 | 327 to 395 |
+| GDIAND2_4 | 0.961 to 0.996 | 1.000 to 1.029 | 243 to 252 | 282 to 293 |
+
+INV_8 and XOR2_4 were resized on the extraction with resistance. INV_8's n fingers went from 0.83 to 0.77 um, which took it from 1.052 to 1.004. XOR2_4 read 0.930 to 1.103: its B arcs were slow on the falling edge of B, which opens the pass devices only through the B inverter. The pass device of SUM_B from A is now gated by a second inverter of B (B2), and the B inverter's p device is 2.27 um, which brings its arcs to 0.971 to 1.039 at the cost of about 40 ps on the B arcs and one site.
 
 ## Block
 
@@ -183,10 +196,10 @@ The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the dif
 
 | Cell | Columns | Breaks | Grid | Rip-ups | Vias | Routing time (s) |
 |---|---|---|---|---|---|---|
-| INV_8 | 6 | 0 | 15 x 15 | 0 | 2 | 0.014 |
-| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 12 | 0.044 |
-| XOR2_4 | 12 | 9 | 47 x 15 | 23 | 21 | 0.37 |
-| GDIAND2_4 | 8 | 9 | 39 x 15 | 0 | 18 | 0.061 |
+| INV_8 | 6 | 0 | 15 x 15 | 0 | 2 | 0.020 |
+| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 12 | 0.033 |
+| XOR2_4 | 13 | 9 | 49 x 15 | 82 | 20 | 0.288 |
+| GDIAND2_4 | 8 | 9 | 39 x 15 | 0 | 18 | 0.044 |
 
 The times were taken in one Python session calling the drawing of each library cell on this machine. Four of the 13 study netlists with a recipe (`mux2_tg`, `mux4_tg`, `xnor2_cpl` and `xor2_cpl`) exhaust the router's 100 rip-ups and are listed as misses.
 
