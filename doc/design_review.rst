@@ -334,7 +334,7 @@ Balance with wire resistance
      - signoff ``spec`` rows ``skew_`` and the levels rows, all met on the extraction with resistance.
    * - R22
      - The extraction with resistance slows the spec group, and the plan's budget allowed for neither it nor the 60 minutes on 2 cores of the product brief.
-     - ``.ci/run`` prints each stage's time and the run's CPU minutes. The spec group took 45 s with capacitance only and 105 s with resistance on 8 cores, in ``make check``. The whole of ``.ci/run`` took 9.8 CPU minutes with capacitance only.
+     - ``.ci/run`` prints each stage's time and the run's CPU minutes. On 8 cores the spec group took 45 s with capacitance only and 108 s with resistance, and the whole of ``.ci/run`` took 9.8 and 18.6 CPU minutes, in the last clean-clone run of each.
      - ``.ci/run``'s stage times and CPU minutes, given in each closing note.
    * - R26
      - ``parasitics = "rc"`` for the whole library also covers TAP, FILL1 and FILL4, where Magic's resistance extraction can fail on cells with no device.

@@ -81,21 +81,21 @@ The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its re
 4. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
 5. Icarus Verilog (`block/simulate.sh`, `block/shifter_tb.v`) runs the routed netlist that OpenROAD writes, with the cells' models, against the RTL through all 8192 input vectors. It prints each mismatch and stops on any, and on a run of fewer vectors.
 
-Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` on this machine (8 cores) gave:
+Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` on this machine (8 cores, shared with other runs at the time) gave:
 
 | Figure | Value |
 |---|---|
 | Logic cells | 24 MUX2_4, 8 XOR2_4, 7 GDIAND2_4, 1 INV_8 |
-| Taps and fillers | 28 TAP, 213 FILL4, 88 FILL1 |
-| Core area | 3969.43 um2 |
-| Utilisation | 44.4% with taps, 42.8% logic cells alone |
-| Wire length | 2010 um, on met1 to met3 |
-| Vias | 309 |
-| Detailed routing | 0 violations, 9.7 s |
-| `make block` | 10 s in all, 22 s of CPU |
+| Taps and fillers | 28 TAP, 216 FILL4, 80 FILL1 |
+| Core area | 3997.58 um2 |
+| Utilisation | 44.6% with taps, 43.0% logic cells alone |
+| Wire length | 2036 um, on met1 to met3 |
+| Vias | 331 |
+| Detailed routing | 0 violations, 19.7 s |
+| `make block` | 22 s in all, 50 s of CPU |
 | Signoff `routed` | 431 devices match in lvs; no violation in Magic's or KLayout's DRC |
 | Equivalence proof | 9 of 9 outputs proven, 0.1 s |
-| Gate-level simulation | 8192 vectors, 0 mismatches, 0.2 s |
+| Gate-level simulation | 8192 vectors, 0 mismatches, 0.4 s |
 
 ## Building one cell
 
