@@ -93,7 +93,7 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Vias | 331 |
 | Detailed routing | 0 violations, 19.7 s |
 | `make block` | 22 s in all, 50 s of CPU |
-| Signoff `routed` | 431 devices match in lvs; no violation in Magic's or KLayout's DRC |
+| Signoff `routed` | 447 devices match in lvs; no violation in Magic's or KLayout's DRC |
 | Equivalence proof | 9 of 9 outputs proven, 0.1 s |
 | Gate-level simulation | 8192 vectors, 0 mismatches, 0.4 s |
 
