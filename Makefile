@@ -16,11 +16,16 @@ MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 TIMEFORMAT := %R s elapsed, %U s user, %S s system
 export TIMEFORMAT
 
-SOURCES := $(wildcard unfold_pass/*.py) templates/unfold15t.toml
+# Generator sources, without the characteriser and the model writers
+SOURCES := $(filter-out unfold_pass/liberty.py unfold_pass/specify.py,$(wildcard unfold_pass/*.py)) templates/unfold15t.toml
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
+LOGIC_CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4
+LIBS := $(CORNERS:%=$(BUILD)/lib/unfold15t__%.lib)
 
-.PHONY: all cells block views check test signoff study clean
+.PHONY: all cells block lib views check test signoff study clean
 
-all: cells block
+all: cells block lib
 
 # Set up the Python environment
 $(VENV)/bin/unfold-pass: pyproject.toml
@@ -73,17 +78,39 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb flow/merge_gds.py $(CELLS:%=$(BUILD)/
 	  --lef $(TECH_LEF) $(BLOCK_LEFS:%=--lef %) --cells "$(CELLS)" --gds $(BUILD)/gds \
 	  --technology $(TECHNOLOGY) --output $@
 
+# Characterise the logic cells at each CI corner, then write the libraries and the models' delays
+lib: $(LIBS) $(BUILD)/lib/specify.done
+
+$(BUILD)/extracted/done: $(LOGIC_CELLS:%=$(BUILD)/gds/%.gds) signoff/unfold.toml
+	@echo "== extraction"
+	signoff extract signoff/unfold.toml $(LOGIC_CELLS)
+	touch $@
+
+$(BUILD)/char/done: $(BUILD)/extracted/done $(wildcard unfold_pass/characterise/*.py)
+	@echo "== characterisation"
+	time $(PYTHON) -m unfold_pass.characterise $(CORNERS:%=--corner %) $(LOGIC_CELLS)
+	touch $@
+
+$(BUILD)/lib/unfold15t__%.lib: $(BUILD)/char/done $(CELLS:%=$(BUILD)/gds/%.gds) unfold_pass/liberty.py
+	$(PYTHON) -m unfold_pass.liberty --corner $* --output $@ --check $(CELLS)
+
+$(BUILD)/lib/specify.done: $(BUILD)/lib/unfold15t__$(TYPICAL).lib $(MODELS) unfold_pass/specify.py
+	$(PYTHON) -m unfold_pass.specify --lib $< --verilog $(BUILD)/verilog
+	touch $@
+
 # Copy built views into their committed folders
 views:
 	mkdir -p lef verilog
 	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/; cp $(BUILD)/verilog/$$cell.v verilog/; done
+	mkdir -p lib
+	cp $(LIBS) lib/
 
 check: test signoff
 
 test: $(VENV)/bin/unfold-pass
 	$(PYTHON) -m pytest tests
 
-signoff: $(VENV)/bin/unfold-pass block
+signoff: $(VENV)/bin/unfold-pass block lib
 	signoff run signoff/unfold.toml; status=$$?; \
 	echo "Open items in signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

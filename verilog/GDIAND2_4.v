@@ -1,4 +1,4 @@
-// GDIAND2_4 model, written by unfold-pass build from cells/GDIAND2_4/recipe.toml
+// GDIAND2_4 model, written by unfold-pass build from cells/GDIAND2_4/recipe.toml, specify delays by python -m unfold_pass.specify from unfold15t__tt_025C_1v80.lib
 module GDIAND2_4 (A, B, VGND, VNB, VPB, VPWR, X);
   input A;
   input B;
@@ -8,4 +8,8 @@ module GDIAND2_4 (A, B, VGND, VNB, VPB, VPWR, X);
   input VPWR;
   output X;
   assign X = A & B;
+  specify
+    if (B) (A => X) = (0.281, 0.281);
+    if (A) (B => X) = (0.291, 0.283);
+  endspecify
 endmodule

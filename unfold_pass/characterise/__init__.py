@@ -1,0 +1,1 @@
+# Characterisation of timing, energy, capacitance and leakage

@@ -1,0 +1,133 @@
+# Measured edges, energies and capacitances
+
+import dataclasses
+import math
+from pathlib import Path
+
+from ..errors import UnfoldError
+from . import deck
+
+SUPPLY = deck.SUPPLY
+# Output within this share of the supply from its rail at the end of a window
+SETTLED = 0.01
+
+
+class MeasureError(UnfoldError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    """The measures of one window: times in s, charge of the switching source in C, energy of each source in J."""
+
+    time_in: float
+    time_out: float
+    time_low: float
+    time_high: float
+    delay: float
+    transition: float
+    level_end: float
+    charge: float
+    energies: dict
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_results(path, inputs):
+    """Edges by (run, window) and source powers by input state from the session's results file."""
+    path = Path(path)
+    sources = [SUPPLY, *inputs]
+    edges, leakage = {}, {}
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{path}: {exc.strerror}") from None
+    for number_of_line, line in enumerate(lines, start=1):
+        where = f"{path}:{number_of_line}"
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "leak" and len(fields) == 2 + len(sources):
+            leakage[int(number(fields[1], where))] = dict(zip(sources, (number(field, where) for field in fields[2:])))
+        elif fields[0] == "edge" and len(fields) == 3 + len(deck.EDGE_FIELDS) + len(sources):
+            run, window = int(number(fields[1], where)), int(number(fields[2], where))
+            values = [number(field, where) for field in fields[3:]]
+            measured = dict(zip(deck.EDGE_FIELDS, values))
+            energies = dict(zip(sources, values[len(deck.EDGE_FIELDS):]))
+            edges[run, window] = Edge(**measured, energies=energies)
+        else:
+            raise MeasureError(f"{where}: garbled line {line!r}")
+    return edges, leakage
+
+
+def check_edge(edge, expected_high, vdd, where):
+    """Refuse an edge with a measure that ngspice could not take, or whose output did not settle at its rail."""
+    for name in deck.EDGE_FIELDS:
+        if getattr(edge, name) >= deck.FAILED / 10:
+            raise MeasureError(f"{where}: measure {name} failed")
+    for source, value in edge.energies.items():
+        if value >= deck.FAILED / 10:
+            raise MeasureError(f"{where}: measure of the energy of source {source} failed")
+    rail = vdd if expected_high else 0.0
+    if abs(edge.level_end - rail) > SETTLED * vdd:
+        raise MeasureError(
+            f"{where}: the output ends its window at {edge.level_end:.4g} V, not within {SETTLED:.0%} of {rail:g} V"
+        )
+
+
+def edge_energy(energies, charge, leakage_power, window, load, vdd, output_rises):
+    """Internal energy of one output edge in J, from the energy of every source over the edge's window.
+
+    Every source counts, the supply and each input, held ones too, since pass devices draw charge
+    from their data inputs. Three parts leave the sum.
+    The switching pin's own charge: an ideal source that puts charge Q on the pin spends Q V / 2 on it
+    (and takes it back when the pin falls). Liberty books this as the input net's switching power,
+    half C_pin V^2 an edge. What the switching source gives beyond it, through the gate-drain overlap,
+    stays in the sum, because it reaches the supply.
+    The leakage over the window.
+    The load's share. Liberty adds half C_load V^2 of switching power for every output edge, C_load V^2
+    for a rise and a fall, which is what the sources spend on the load: all of it on the rising edge
+    (half stored, half lost on the way) and none on the falling edge, when the load empties into ground.
+    So C_load V^2 leaves the rising edge and nothing the falling one.
+    """
+    total = sum(energies.values())
+    pin = charge * vdd / 2
+    load_share = load * vdd**2 if output_rises else 0.0
+    return total - pin - leakage_power * window - load_share
+
+
+def capacitance(charge, vdd, rising):
+    """Pin capacitance in F from the charge that the pin's source gives over one edge."""
+    return (charge if rising else -charge) / vdd
+
+
+def leakage_power(powers):
+    """Static power of one input state in W: the supply and every input source."""
+    return sum(powers.values())
+
+
+def describe(run, arc):
+    where = f"slew {run.slew_ns:g} ns, load {run.load_pf:g} pF"
+    return f"run {run.index} ({run.purpose}, {arc.related} to {arc.output} {arc.sense}, {where})"
+
+
+def output_edges(edges, run, arc, vdd, path):
+    """(rising, falling) output edges of one run, each checked; the input rises in window 1 and falls in window 2."""
+    rising_window = 1 if arc.sense == "positive_unate" else 2
+    found = {}
+    for window in (1, 2):
+        where = f"{path}: {describe(run, arc)} window {window}"
+        edge = edges.get((run.index, window))
+        if edge is None:
+            raise MeasureError(f"{where}: no measures, the session stopped before it")
+        check_edge(edge, window == rising_window, vdd, where)
+        found[window] = edge
+    return found[rising_window], found[3 - rising_window]

@@ -1,0 +1,62 @@
+# Table indices, probe points and simulation windows
+
+import bisect
+
+POINTS = 7
+SLEW_LOW_NS = 0.01
+SLEW_HIGH_NS = 1.5
+LOAD_LOW_PF = 0.0005
+LOAD_OVER_RATED = 4
+RATED_SLEW_NS = 0.1
+# Slew is measured from 20% to 80%, so the full ramp takes slew / 0.6
+SLEW_SHARE = 0.6
+DIGITS = 4
+# Corners and centre of the table, as (slew index, load index)
+PROBES = ((0, 0), (0, POINTS - 1), (POINTS - 1, 0), (POINTS - 1, POINTS - 1), (POINTS // 2, POINTS // 2))
+CORNERS = PROBES[:4]
+# Time after the input edge for the output and every inner node to settle, in ns:
+# a fixed part and a part per rated load of output capacitance
+SETTLE_NS = 1.0
+SETTLE_PER_RATED_NS = 1.25
+
+
+def rounded(value):
+    return float(f"{value:.{DIGITS}g}")
+
+
+def geometric(low, high, count=POINTS):
+    return [rounded(low * (high / low) ** (index / (count - 1))) for index in range(count)]
+
+
+def slew_index():
+    return geometric(SLEW_LOW_NS, SLEW_HIGH_NS)
+
+
+def load_index(rated_pf):
+    """Loads from 0.5 fF to four times the rated load, in pF."""
+    if not LOAD_LOW_PF < rated_pf:
+        raise ValueError(f"rated load {rated_pf} pF is not above the table's first load of {LOAD_LOW_PF} pF")
+    return geometric(LOAD_LOW_PF, LOAD_OVER_RATED * rated_pf)
+
+
+def ramp_ns(slew_ns):
+    return slew_ns / SLEW_SHARE
+
+
+def window_ns(slew_ns, load_pf, rated_pf):
+    """Length of each edge's window: the input ramp and the settling after it."""
+    return ramp_ns(slew_ns) + SETTLE_NS + SETTLE_PER_RATED_NS * load_pf / rated_pf
+
+
+def interpolate(table, slews, loads, slew, load):
+    """Bilinear value of a table indexed [slew][load] at one point inside its range."""
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise ValueError(f"slew {slew} and load {load} lie outside the table")
+    row = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    column = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    down = (load - loads[column]) / (loads[column + 1] - loads[column])
+    corner = [[table[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
+    top = corner[0][0] + (corner[0][1] - corner[0][0]) * down
+    bottom = corner[1][0] + (corner[1][1] - corner[1][0]) * down
+    return top + (bottom - top) * across
