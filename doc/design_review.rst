@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23) and of the balance with wire resistance (R21, R22 and R26), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26) and of the characterisation (R16, R17, R18 and R24), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -340,3 +340,31 @@ Balance with wire resistance
      - ``parasitics = "rc"`` for the whole library also covers TAP, FILL1 and FILL4, where Magic's resistance extraction can fail on cells with no device.
      - The three keep ``parasitics = "c"`` in their own ``[[cell]]`` entries. ``signoff run --only pex,spec`` was run with every listed cell before the change landed, and ``pex`` passed for all seven.
      - signoff ``pex``.
+
+Characterisation
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R16
+     - A transmission-gate mux draws part of its switching energy from a held data input, which signoff's ``arcs`` does not count, so the library's energy can lie past signoff's factor of 1.35.
+     - The library keeps the plan's definition: every source counts. Three items of ``arcs`` fail for that reason alone and are listed with both figures (INV_8 at tt and ss, 87.26 against 41.4 fJ and 71.96 against 36.04 fJ, and MUX2_4's S arc at ss, 119.1 against 81.12 fJ).
+     - ``tests/test_characterise.py``: an input charging a known capacitor through an ideal switch gives C V squared, and fails with a swapped sign or a missing input source; at MUX2_4's S arc, the energy less the inputs' shares is 81.16 fJ against signoff's own 81.12 fJ of the same point.
+   * - R17
+     - A mux's data states tie to 0.01%, so a full table for every state within 1% of the slowest would run every data state.
+     - States within 1% of each other count as one, and the full table is run for the slowest alone. The time step is fixed at 2 ps, where halving it moved no delay by more than 0.18%.
+     - ``tests/test_characterise.py`` (the slowest state with unequal delays in both orders); ``probes.json`` and ``step_check.json`` in each run folder; ``make lib``'s CPU time (1008 s for both corners of the four cells).
+   * - R18
+     - A characteriser that leaves out a corner whose levels bench fails would judge a bench that signoff judges, and signoff reads a missing corner file only as a note.
+     - Both CI corners are always written, and ``make lib`` fails when either library is missing. A levels miss stays a listed ``spec`` row. The characteriser judges only that its own transients reach their rails.
+     - ``make lib`` in ``.ci/run``; signoff ``liberty``.
+   * - R24
+     - With ``make cells`` and ``make block`` before ``make lib``, a model built with the cells could never carry delays from a fresh library.
+     - ``make lib`` rewrites each model with a ``specify`` block from the typical library at the rated load and a 100 ps ramp, ``.ci/run`` runs it before ``make check``, and signoff's ``rebuilt`` compares the committed models and libraries with the rebuilt ones.
+     - ``tests/test_liberty.py`` (the specify delays against the library's table by hand, on and between indices); signoff ``rebuilt`` and ``liberty``.

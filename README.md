@@ -97,6 +97,41 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Equivalence proof | 9 of 9 outputs proven, 0.1 s |
 | Gate-level simulation | 8192 vectors, 0 mismatches, 0.4 s |
 
+## Characterisation
+
+`make lib` characterises the four logic cells at the two CI corners, tt_025C_1v80 and ss_100C_1v60, and writes `build/lib/unfold15t__CORNER.lib` for each. It runs four steps:
+
+1. `signoff extract signoff/unfold.toml` writes each cell's netlist with wire resistance to `build/extracted/`. The characteriser simulates exactly this netlist.
+2. `python -m unfold_pass.characterise` runs one ngspice 45 session for each cell and corner, one thread each, with the kit's combined models and the header that signoff writes. A pool of workers, one for each core, runs the sessions in `build/char/CORNER/CELL/`. Each session loops over its table points with `alter`, and stops the cell with its name on a missing or garbled netlist, an ngspice error or a failed measure.
+3. `python -m unfold_pass.liberty` writes one library for each corner, with TAP, FILL1 and FILL4 as cells of area and supply pins only, and checks that OpenSTA and Yosys read it without a complaint.
+4. `python -m unfold_pass.specify` rewrites each model in `build/verilog/` with a `specify` block, read from the typical library at the rated load and a 100 ps ramp.
+
+`make views` copies the libraries into `lib/` and the models into `verilog/`, and signoff compares both with a fresh build.
+
+| Setting | Value |
+|---|---|
+| Tables | 7 input slews from 0.01 to 1.5 ns by 7 loads from 0.5 fF to about four times the rated load, both geometric |
+| Thresholds | delay at 50% of the supply, slew from 20% to 80%, a straight input ramp whose full swing takes slew / 0.6 |
+| Arcs | from the recipe's function; an input whose sense depends on the others (XOR2_4's inputs, MUX2_4's S) gets one arc for each sense, split by `when` |
+| Side states | every state that an arc's `when` allows is probed at the table's corners and centre, and the full table is run for the slowest; states within 1% of each other count as one |
+| Time step | at most 2 ps: halving it moved no delay by more than 0.18% (`step_check.json` in each run folder) |
+| Energy | the integral of voltage times current over the supply and every input source, held inputs too, less leakage, the load's C V squared on the rising output edge and the switching pin's own charge (Q V / 2) |
+| Pin capacitance | charge over swing at the pin, with the output at its rated load |
+| Leakage | every input state, from the supply and the input sources |
+
+Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from three energy items where it counts the supplies alone (listed with their figures in `signoff/pending`).
+
+The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated load and a 100 ps ramp, the worst over each cell's arcs, and the kit's from `sky130_fd_sc_hd__tt_025C_1v80.lib` at the same point with the same interpolation. Energy is rise plus fall of the worst arc. The CPU time is that of `make lib` for both corners on this machine.
+
+| Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From the supplies alone (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 64.0 | 49.5 | 37.7 | A 24.6 | 50 |
+| MUX2_4 | 310.0 | 303.5 | mux2_4: 377.2 / 435.6 | 148.7 | 104.4 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 293 |
+| XOR2_4 | 394.1 | 379.0 | xor2_4: 518.7 / 286.2 | 188.2 | 175.9 | 62.0 | A 11.3, B 6.9 | 494 |
+| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 121.9 | 106.3 | 57.2 | A 4.1, B 14.5 | 171 |
+
+The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their inputs: at this point MUX2_4's S arc takes 44 fJ of its 149 fJ from them, and GDIAND2_4's B arc 16 fJ of its 122 fJ.
+
 ## Building one cell
 
 ```
@@ -205,4 +240,4 @@ The times were taken in one Python session calling the drawing of each library c
 
 ## Tests
 
-`make test` runs pytest. The tests that drive Magic need it on the PATH and fail without it.
+`make test` runs pytest. The tests drive Magic, ngspice, Yosys, Icarus Verilog, OpenSTA, KLayout's Python module and `signoff` itself (on scratch configurations of the repair cases and the fillers), and fail where one is missing. None of them needs `make` to have run first. The last clean-clone run of `.ci/run` gave 640 passed and 4 expected failures, which are the router misses listed in `signoff/pending`.
