@@ -164,12 +164,17 @@ def model(name, ports, directions, function, source):
     for port in ports:
         lines.append(f"  {directions[port]} {port};")
     for output, node in (function or {}).items():
-        expression = node.verilog()
-        if expression.startswith("(") and expression.endswith(")") and balanced(expression[1:-1]):
-            expression = expression[1:-1]
-        lines.append(f"  assign {output} = {expression};")
+        lines.append(f"  assign {output} = {bare(node)};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def bare(node):
+    """Verilog text of an expression without its outer parentheses."""
+    text = node.verilog()
+    if text.startswith("(") and text.endswith(")") and balanced(text[1:-1]):
+        text = text[1:-1]
+    return text
 
 
 def balanced(text):

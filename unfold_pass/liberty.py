@@ -43,10 +43,7 @@ def condition(when, inputs, where):
     unknown = sorted(node.pins() - set(inputs))
     if unknown:
         raise LibertyError(f"{where}: {when!r} names {', '.join(unknown)}, which is not an input pin")
-    text = node.verilog()
-    if text.startswith("(") and text.endswith(")") and function.balanced(text[1:-1]):
-        text = text[1:-1]
-    return text
+    return function.bare(node)
 
 
 def read_lef(name, folders):

@@ -1,6 +1,5 @@
 # Table indices, probe points and simulation windows
 
-import bisect
 
 POINTS = 7
 SLEW_LOW_NS = 0.01
@@ -47,16 +46,3 @@ def window_ns(slew_ns, load_pf, rated_pf):
     """Length of each edge's window: the input ramp and the settling after it."""
     return ramp_ns(slew_ns) + SETTLE_NS + SETTLE_PER_RATED_NS * load_pf / rated_pf
 
-
-def interpolate(table, slews, loads, slew, load):
-    """Bilinear value of a table indexed [slew][load] at one point inside its range."""
-    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise ValueError(f"slew {slew} and load {load} lie outside the table")
-    row = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
-    column = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    down = (load - loads[column]) / (loads[column + 1] - loads[column])
-    corner = [[table[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
-    top = corner[0][0] + (corner[0][1] - corner[0][0]) * down
-    bottom = corner[1][0] + (corner[1][1] - corner[1][0]) * down
-    return top + (bottom - top) * across
