@@ -16,12 +16,17 @@ MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 TIMEFORMAT := %R s elapsed, %U s user, %S s system
 export TIMEFORMAT
 
+# No half-written targets
+.DELETE_ON_ERROR:
+
 # Generator sources, without the characteriser and the model writers
 SOURCES := $(filter-out unfold_pass/liberty.py unfold_pass/specify.py,$(wildcard unfold_pass/*.py)) templates/unfold15t.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 LOGIC_CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4
 LIBS := $(CORNERS:%=$(BUILD)/lib/unfold15t__%.lib)
+RECIPES := $(LOGIC_CELLS:%=cells/%/recipe.toml)
+JOBS ?=
 
 .PHONY: all cells block lib views check test signoff study clean
 
@@ -46,6 +51,7 @@ block: $(BLOCK)/proof.log $(BLOCK)/6_final.gds $(BLOCK)/simulation.log
 
 $(BLOCK)/shifter.v: block/rtl/shifter.sv block/map.tcl block/techmap.v block/cells.v
 	@echo "== mapping"
+	rm -f $(BLOCK)/proof.log* $(BLOCK)/6_final.* $(BLOCK)/simulation.log*
 	time TMPDIR=/tmp BLOCK_NETLIST=$@ yosys -q -c block/map.tcl
 
 # Prove the mapped netlist equal to the RTL
@@ -64,11 +70,14 @@ $(BLOCK)/settings.tcl: templates/unfold15t.toml unfold_pass/template.py $(VENV)/
 	mkdir -p $(BLOCK)
 	$(PYTHON) -m unfold_pass.template > $@
 
-$(BLOCK)/6_final.odb: $(BLOCK)/shifter.v $(BLOCK)/settings.tcl flow/block.tcl $(BLOCK_LEFS)
+# Route only a proven netlist
+$(BLOCK)/6_final.odb: $(BLOCK)/shifter.v $(BLOCK)/proof.log $(BLOCK)/settings.tcl flow/block.tcl $(BLOCK_LEFS)
 	@echo "== place and route"
+	rm -f $(BLOCK)/6_final.* $(BLOCK)/simulation.log*
 	time BLOCK_SETTINGS=$(BLOCK)/settings.tcl BLOCK_NETLIST=$< BLOCK_TOP=shifter BLOCK_OUT=$(BLOCK) \
 	  BLOCK_LEFS="$(BLOCK_LEFS)" TECH_LEF=$(TECH_LEF) BLOCK_THREADS=$$(nproc) \
-	  openroad -exit -no_init flow/block.tcl > $(BLOCK)/block.log 2>&1 || { tail -20 $(BLOCK)/block.log; exit 1; }
+	  openroad -exit -no_init flow/block.tcl > $(BLOCK)/block.log 2>&1 \
+	  || { rm -f $(BLOCK)/6_final.*; tail -20 $(BLOCK)/block.log; exit 1; }
 	grep -E '^block: ' $(BLOCK)/block.log
 	grep -E '^Total (wire length|number of vias) =' $(BLOCK)/block.log | tail -2
 
@@ -86,23 +95,25 @@ $(BUILD)/extracted/done: $(LOGIC_CELLS:%=$(BUILD)/gds/%.gds) signoff/unfold.toml
 	signoff extract signoff/unfold.toml $(LOGIC_CELLS)
 	touch $@
 
-$(BUILD)/char/done: $(BUILD)/extracted/done $(wildcard unfold_pass/characterise/*.py)
+$(BUILD)/char/done: $(BUILD)/extracted/done $(RECIPES) $(wildcard unfold_pass/characterise/*.py)
 	@echo "== characterisation"
-	time $(PYTHON) -m unfold_pass.characterise $(CORNERS:%=--corner %) $(LOGIC_CELLS)
+	time $(PYTHON) -m unfold_pass.characterise $(if $(JOBS),--jobs $(JOBS)) $(CORNERS:%=--corner %) $(LOGIC_CELLS)
 	touch $@
 
 $(BUILD)/lib/unfold15t__%.lib: $(BUILD)/char/done $(CELLS:%=$(BUILD)/gds/%.gds) unfold_pass/liberty.py
 	$(PYTHON) -m unfold_pass.liberty --corner $* --output $@ --check $(CELLS)
 
-$(BUILD)/lib/specify.done: $(BUILD)/lib/unfold15t__$(TYPICAL).lib $(MODELS) unfold_pass/specify.py
+$(BUILD)/lib/specify.done: $(BUILD)/lib/unfold15t__$(TYPICAL).lib $(MODELS) $(RECIPES) unfold_pass/specify.py
 	$(PYTHON) -m unfold_pass.specify --lib $< --verilog $(BUILD)/verilog
 	touch $@
 
-# Copy built views into their committed folders
-views:
-	mkdir -p lef verilog
-	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/; cp $(BUILD)/verilog/$$cell.v verilog/; done
-	mkdir -p lib
+# Copy current views into their committed folders
+views: $(LIBS) $(BUILD)/lib/specify.done $(CELLS:%=$(BUILD)/gds/%.gds)
+	missing=0; for path in $(CELLS:%=$(BUILD)/lef/%.lef) $(MODELS) $(LIBS); do \
+	  [[ -f $$path ]] || { echo "views: $$path is missing" >&2; missing=1; }; done; exit $$missing
+	mkdir -p lef verilog lib
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(MODELS) verilog/
 	cp $(LIBS) lib/
 
 check: test signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26) and of the characterisation (R16, R17, R18 and R24), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26), of the characterisation (R16, R17, R18 and R24) and of the repairs of energy and stale views (R27, R32 and V1 to V6), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -132,7 +132,7 @@ These cases were found by reading the plan and the specification. Each one that 
      - Held. A copy of the generator drew INV_8's n fingers as ``nfet_01v8_lvt``. With the fingers from y = 0.30 um, signoff's ``abutment`` reported lvtn.2 where the cell meets its flipped copy. From y = 0.37 um it reported no violation. MUX2_4, XOR2_4 and GDIAND2_4 draw their pass devices as lvt fingers from y = 0.37 um, and pass ``abutment``.
    * - S5
      - Switching energy counted from the supply alone misses the charge that pass inputs supply, held inputs too.
-     - Energy is integrated over the supply and every input source, less leakage, the load's C V squared and the switching pin's own charge.
+     - Energy is integrated over the supply and every held input's source, less their leakage and the load's C V squared. The switching input's source is left out (R27).
      - Held. A transmission-gate 2:1 mux on the schematic at tt, 25 C and 1.8 V, with A0 low, A1 high and S rising: the supply gave 263.0 fJ, A1 23.0 fJ and S 5.0 fJ, so a count of the supply alone misses 9.6% of the 291.1 fJ. The characteriser is a later part (``todo:energy``).
 
 Found after the first cells
@@ -354,8 +354,8 @@ Characterisation
      - Test or run that covers it
    * - R16
      - A transmission-gate mux draws part of its switching energy from a held data input, which signoff's ``arcs`` does not count, so the library's energy can lie past signoff's factor of 1.35.
-     - The library keeps the plan's definition: every source counts. Three items of ``arcs`` fail for that reason alone and are listed with both figures (INV_8 at tt and ss, 87.26 against 41.4 fJ and 71.96 against 36.04 fJ, and MUX2_4's S arc at ss, 119.1 against 81.12 fJ).
-     - ``tests/test_characterise.py``: an input charging a known capacitor through an ideal switch gives C V squared, and fails with a swapped sign or a missing input source; at MUX2_4's S arc, the energy less the inputs' shares is 81.16 fJ against signoff's own 81.12 fJ of the same point.
+     - Held inputs count in the library's energy. The switching input's source is left out since R27. One item of ``arcs`` fails for the held input alone and is listed with its figures (MUX2_4's S arc at ss, 114.6 fJ against 81.12 fJ from the supplies, of which the held A1 gives 33.4 fJ).
+     - ``tests/test_characterise.py``: an input charging a known capacitor through an ideal switch gives C V squared, and fails with a swapped sign or without the held input; at MUX2_4's S arc, the energy less the held inputs' share is the supplies' 81.16 fJ against signoff's own 81.12 fJ of the same point. ``tests/test_energy.py`` (R27).
    * - R17
      - A mux's data states tie to 0.01%, so a full table for every state within 1% of the slowest would run every data state.
      - States within 1% of each other count as one, and the full table is run for the slowest alone. The time step is fixed at 2 ps, where halving it moved no delay by more than 0.18%.
@@ -368,3 +368,49 @@ Characterisation
      - With ``make cells`` and ``make block`` before ``make lib``, a model built with the cells could never carry delays from a fresh library.
      - ``make lib`` rewrites each model with a ``specify`` block from the typical library at the rated load and a 100 ps ramp, ``.ci/run`` runs it before ``make check``, and signoff's ``rebuilt`` compares the committed models and libraries with the rebuilt ones.
      - ``tests/test_liberty.py`` (the specify delays against the library's table by hand, on and between indices); signoff ``rebuilt`` and ``liberty``.
+
+Energy and stale views
+----------------------
+
+These cases were run on the landed library from a clean clone. R27 came from a second simulation of the library, and R32 from a tie cell's recipe given to the characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R27
+     - INV_8 driven by an INV_8 into 0.5 fF at tt spends 119.3 fJ a cycle, and the library booked 139.7 fJ (its internal energy, the input net's C_pin V squared, the load's C V squared and leakage). The characteriser kept what the switching input's source gave beyond Q V / 2, which the driver's Q V on the net already pays. Signoff's ``arcs`` read 87.26 against 41.4 fJ at tt.
+     - The switching input's source leaves the internal energy whole, and each counted source's own leakage leaves it too. Held inputs stay, since no switching power books them. INV_8's energy items pass at both corners, and its two ``tool:`` rows are gone. MUX2_4's row at ss stays, since its held A1 alone carries it past signoff's factor of 1.35 (114.6 against 81.12 fJ).
+     - ``tests/test_energy.py``: INV_8 driven by INV_8 books 119.47 fJ against 119.29 fJ (the earlier library read +17.1%), and MUX2_4 with A0 = 1 and A1 = 0 held by INV_8 cells books 149.38 against 149.17 fJ. With A0 = 0 and A1 = 1 it books +5.4%, past the test's 5%, because S's one pin capacitance is that of the other state, and is listed as ``miss:energy:MUX2_4_held_A1``. Its internal energy agrees within 1.0%. ``tests/test_characterise.py`` checks the parts by hand. Signoff ``arcs``.
+   * - R32
+     - A cell with no input (a TIEHI recipe, ``function = "HI = 1"``) stopped the characteriser with an ``IndexError``, and the Liberty writer had a place only for taps and fillers among cells without arcs.
+     - A cell with no input is characterised for the leakage of its one state, and written with its output pin, its function ("1" or "0") and ``cell_leakage_power``, with no arc, as the kit's conb_1 is. The specify step leaves its model as it is.
+     - ``tests/test_characterise.py`` (a tie stand-in of ideal resistors, and a TIEHI recipe read with no input); ``tests/test_liberty.py`` (the tie cell read by OpenSTA and Yosys with function "1" and no arc, and its model left alone). Signoff's ``liberty`` and ``logic`` on the tie cells come with the cells.
+   * - V1
+     - ``rated_load_ff = 0.4`` passed the reader and stopped the characteriser with a ``ValueError`` from the load index, and ``--out`` under a file stopped it with a ``NotADirectoryError``.
+     - The reader refuses a rated load that is not above the table's first load of 0.5 fF. The characteriser turns a file-system error into a message with the path, for the run folders' root and for each cell.
+     - ``tests/test_repairs.py`` (0.5 fF refused, 0.51 fF kept); ``tests/test_characterise.py`` (``--out`` under a file, from the command and from one job).
+   * - V2
+     - With ``sta`` off the PATH, ``make lib`` wrote the library, failed its check with a traceback, and a second ``make lib`` took the unchecked library as current and exited 0.
+     - The library is written as ``NAME.lib.partial``, checked, and moved into place only when OpenSTA and Yosys read it cleanly. A missing ``sta`` or ``yosys`` is a message. The Makefile has ``.DELETE_ON_ERROR``.
+     - ``tests/test_liberty.py`` (each reader missing, a failed check and a clean one); ``tests/test_makefile.py`` (a failing recipe leaves no target).
+   * - V3
+     - After ``make lib``, a new rated load for INV_8, ``make cells`` and ``make views`` copied a model without its specify block and libraries of the old layout, and without ``build/lib`` the rule copied four models before it failed.
+     - ``views`` depends on the libraries, the specify step and every cell's build, the characterisation and the specify step depend on the recipes, and the rule checks that every view exists before it copies any.
+     - ``tests/test_makefile.py`` (dry runs after a recipe change, after a cell rebuild and without libraries; a real run with two LEFs missing copies nothing).
+   * - V4
+     - A model that the library lacked (INV_4) stopped the specify step only after it had rewritten ``GDIAND2_4.v``.
+     - Every model is checked against the library before any is written.
+     - ``tests/test_liberty.py`` (the models are unchanged after the refusal).
+   * - V5
+     - With A0 and A1 of MUX2_4 exchanged in ``block/techmap.v``, the proof failed, yet the earlier block's ``6_final.odb``, ``6_final.gds`` and ``simulation.log`` stayed beside the new netlist and signoff's ``routed`` passed. OpenROAD killed mid-run left the old ``6_final.*`` too.
+     - Mapping removes every later view of the block, routing starts only from a proven netlist and removes ``6_final.*`` first and again when OpenROAD fails.
+     - ``tests/test_block_views.py`` (the exchanged mapping through Yosys leaves no block, a killed OpenROAD leaves no ``6_final.*``, and the proof comes before routing).
+   * - V6
+     - ``make -j3 lib`` under an affinity of three cores ran 8 jobs, because the default was ``os.cpu_count()``.
+     - The default is the count of cores that the process may run on, and ``make lib JOBS=N`` sets it. The README says that ``make`` also runs ``lib``.
+     - ``tests/test_characterise.py`` (an affinity of three cores gives 3 jobs); ``tests/test_makefile.py`` (``JOBS=3`` reaches the command).

@@ -11,8 +11,8 @@ from unfold_pass import build
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def judge(folder, sources, checks):
-    """Build cells into a scratch project and run signoff's checks on it, giving its report.
+def prepare(folder, sources, library=""):
+    """Build cells into a scratch project with a scratch configuration; library adds lines to its [library].
 
     sources maps each cell to the folder that holds its schematic folder.
     """
@@ -28,15 +28,21 @@ def judge(folder, sources, checks):
         build.build(name, folder / "build", folder / "cells")
         shutil.copy(folder / "build" / "lef" / f"{name}.lef", folder / "lef")
 
-    # Judge them on a scratch configuration
+    # Write the scratch configuration
     cells = ", ".join(f'"{name}"' for name in sources)
     (folder / "signoff").mkdir()
     (folder / "signoff" / "scratch.toml").write_text(
         'kind = "cells"\nkit = "sky130"\n[library]\n'
         f"cells = [{cells}]\n"
         'layout = "build/gds/{cell}.gds"\nschematic = "cells/{cell}/{cell}.cdl"\n'
-        'lef = ["lef/{cell}.lef", "lef/unfold15t.tlef"]\ntap = "TAP"\n'
+        'lef = ["lef/{cell}.lef", "lef/unfold15t.tlef"]\ntap = "TAP"\n' + library
     )
+
+
+def judge(folder, sources, checks):
+    """Build cells into a scratch project and run signoff's checks on it, giving its report."""
+    folder = Path(folder)
+    prepare(folder, sources)
     print(f"running signoff's {', '.join(checks)} on the scratch configuration")
     result = subprocess.run(
         ["signoff", "run", "signoff/scratch.toml", "--only", ",".join(checks)],

@@ -8,6 +8,7 @@ import pytest
 
 from unfold_pass import function
 from unfold_pass.characterise import arcs, corners, deck, engine, measure, plan, tables
+from unfold_pass.characterise import __main__ as command
 from unfold_pass.characterise.engine import CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,8 +105,9 @@ def switch_edges(folder):
     return [(run, *measure.output_edges(edges, run, arc, CORNER.vdd, folder)) for run in later if run.arc == number and run.purpose == "table"]
 
 
-def rise_energy(run, edge, energies):
-    return measure.edge_energy(energies, edge.charge, 0.0, run.window_ns * 1e-9, run.load_pf * 1e-12, CORNER.vdd, True)
+def rise_energy(run, energies):
+    idle = {source: 0.0 for source in energies}
+    return measure.edge_energy(energies, "G", idle, run.window_ns * 1e-9, run.load_pf * 1e-12, CORNER.vdd, True)
 
 
 def test_energy_of_held_input_through_switch(switch_folder):
@@ -126,19 +128,33 @@ def test_energy_of_held_input_through_switch(switch_folder):
         energies = rising.energies
         assert close(energies["D"], (NODE_F + run.load_pf * 1e-12) * CORNER.vdd**2)
         assert close(energies[measure.SUPPLY], 0.0, scale=expected)
-        assert close(rise_energy(run, rising, energies), expected)
-        without_inputs = {measure.SUPPLY: energies[measure.SUPPLY]}
+        assert close(rise_energy(run, energies), expected)
+        without_held = {source: value for source, value in energies.items() if source != "D"}
         swapped = {source: -value for source, value in energies.items()}
-        assert not close(rise_energy(run, rising, without_inputs), expected)
-        assert not close(rise_energy(run, rising, swapped), expected)
+        assert not close(rise_energy(run, without_held), expected)
+        assert not close(rise_energy(run, swapped), expected)
 
 
 def test_energy_parts():
     energies = {measure.SUPPLY: 5e-13, "A": 1e-13, "B": 2e-14}
-    rising = measure.edge_energy(energies, 1e-13, 1e-9, 2e-9, 1e-13, 1.8, True)
-    falling = measure.edge_energy(energies, -1e-13, 1e-9, 2e-9, 1e-13, 1.8, False)
-    assert rising == pytest.approx(6.2e-13 - 0.9e-13 - 2e-18 - 1e-13 * 1.8**2)
-    assert falling == pytest.approx(6.2e-13 + 0.9e-13 - 2e-18)
+    leakage = {measure.SUPPLY: 1e-9, "A": 5e-10, "B": 2e-10}
+    window, load, vdd = 2e-9, 1e-13, 1.8
+    rising = measure.edge_energy(energies, "A", leakage, window, load, vdd, True)
+    falling = measure.edge_energy(energies, "A", leakage, window, load, vdd, False)
+    assert rising == pytest.approx(5e-13 - 2e-18 + 2e-14 - 4e-19 - 1e-13 * 1.8**2)
+    assert falling == pytest.approx(5e-13 - 2e-18 + 2e-14 - 4e-19)
+
+    # The other input switching
+    assert measure.edge_energy(energies, "B", leakage, window, load, vdd, False) == pytest.approx(6e-13 - 2e-18 - 1e-18)
+
+
+def test_energy_refuses_missing_sources():
+    energies = {measure.SUPPLY: 5e-13, "A": 1e-13, "B": 2e-14}
+    leakage = {measure.SUPPLY: 1e-9, "A": 5e-10, "B": 2e-10}
+    with pytest.raises(measure.MeasureError, match="switching input C"):
+        measure.edge_energy(energies, "C", leakage, 2e-9, 1e-13, 1.8, True)
+    with pytest.raises(measure.MeasureError, match="no leakage of source B"):
+        measure.edge_energy(energies, "A", {measure.SUPPLY: 1e-9, "A": 5e-10}, 2e-9, 1e-13, 1.8, True)
 
 
 def test_slowest_state_in_both_orders():
@@ -152,6 +168,26 @@ def test_slowest_state_in_both_orders():
     assert arcs.slowest_state([fast, near]) == 0
     assert arcs.slowest_state([near, fast]) == 0
     assert arcs.slowest_state([fast, slow, [value * 1.005 for value in slow]]) == 1
+
+
+def test_tie_recipe_reads_without_inputs():
+    cell = engine.library_cell("TIEHI", CASES / "cells")
+    print(cell)
+    assert (cell.inputs, cell.outputs) == ((), ("HI",))
+    assert arcs.derive_arcs(cell.expressions, cell.inputs) == []
+    assert arcs.liberty_function(cell.expressions["HI"]) == "1"
+
+
+def test_cell_without_input_has_leakage_alone(tmp_path):
+    cell = engine.Cell("TIE_HIGH", (*PORTS, "HI"), (), ("HI",), function.parse("HI = 1", [], ["HI"]), 0.02)
+    result = run(cell, CASES / "tie_high.spice", tmp_path / "TIE_HIGH")
+    print(result["pins"], result["leakage"])
+    assert result["arcs"] == []
+    assert result["pins"] == {"HI": {"direction": "output", "function": "1"}}
+    expected = CORNER.vdd**2 / (1e3 + 1e6)
+    [state] = result["leakage"]
+    assert state["when"] == "" and close(state["power_nw"] * 1e-9, expected)
+    assert result["index_load_pf"][-1] == pytest.approx(0.08)
 
 
 def expect_stop(cell, netlist, folder, wanted):
@@ -256,28 +292,56 @@ def test_header_is_signoffs(tmp_path, monkeypatch):
         corners.header(corners.Corner("ff_n40C_1v95", "ff", 1.95, -40))
 
 
-# Energy against a second simulation
-def test_energy_less_inputs_equals_supply_only():
-    """At one arc of MUX2_4, the energy less every input's share is the supplies' alone.
+# Energy against signoff's own count
+def test_energy_less_held_inputs_equals_supply_only():
+    """At one arc of MUX2_4, the energy less the held inputs' share is the supplies' alone.
 
     signoff run --only arcs simulated the same point of the ss library itself and gave 81.12 fJ from
-    the supplies beyond leakage and the load's C V squared, against 119.1 fJ in the library.
+    the supplies beyond leakage and the load's C V squared.
     """
     lines = (CASES / "mux2_4_s_edges.txt").read_text().splitlines()[1:]
     vdd, load = 1.6, 0.5e-15
-    total = supplies = held = 0.0
+    total = supplies = held = switching = 0.0
     for line in lines:
         values = [float(field) for field in line.split()[3:]]
         fields = dict(zip(deck.EDGE_FIELDS, values))
-        energies = dict(zip(("supply", "A0", "A1", "S"), values[len(deck.EDGE_FIELDS):]))
+        energies = dict(zip((measure.SUPPLY, "A0", "A1", "S"), values[len(deck.EDGE_FIELDS):]))
+        idle = {source: 0.0 for source in energies}
         rises = fields["level_end"] > vdd / 2
-        total += measure.edge_energy(energies, fields["charge"], 0.0, 0.0, load, vdd, rises)
-        supplies += energies["supply"] - (load * vdd**2 if rises else 0.0)
+        total += measure.edge_energy(energies, "S", idle, 0.0, load, vdd, rises)
+        supplies += energies[measure.SUPPLY] - (load * vdd**2 if rises else 0.0)
         held += energies["A0"] + energies["A1"]
-    switching = total - supplies - held
-    print(f"every source {total * 1e15:.2f} fJ, supplies {supplies * 1e15:.2f} fJ, held inputs {held * 1e15:.2f} fJ, "
-          f"S beyond its pin {switching * 1e15:.2f} fJ")
-    assert total * 1e15 == pytest.approx(119.1, rel=1e-3)
+        switching += energies["S"]
+    print(f"counted {total * 1e15:.2f} fJ, supplies {supplies * 1e15:.2f} fJ, held inputs {held * 1e15:.2f} fJ, "
+          f"S left out {switching * 1e15:.2f} fJ")
     assert supplies * 1e15 == pytest.approx(81.12, rel=1e-2)
-    # The held input A1 carries most of the difference
     assert held * 1e15 == pytest.approx(33.4, rel=1e-2)
+    assert total == pytest.approx(supplies + held, rel=1e-9)
+
+
+# The command
+def test_out_under_a_file_is_a_message(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    status = command.main(["--corner", "tt_025C_1v80", "--out", str(blocker / "char"), "INV_8"])
+    said = capsys.readouterr().err
+    print(said)
+    assert status == 1 and f"cannot make the run folder {blocker / 'char'}" in said
+
+    # One job alone
+    corner = corners.load(ROOT)["tt_025C_1v80"]
+    name, _, result, error, _ = command.job("INV_8", corner, ROOT / "cells", tmp_path, blocker, engine.MAX_STEP_PS)
+    print(error)
+    assert result is None and error.startswith("INV_8 at tt_025C_1v80: cannot write ") and str(blocker) in error
+
+
+def test_jobs_follow_affinity(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(command.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    status = command.main(["--corner", "tt_025C_1v80", "--corner", "ss_100C_1v60", "--extracted", str(tmp_path),
+                           "--out", str(tmp_path / "char"), "INV_8", "MUX2_4"])
+    said = capsys.readouterr()
+    print(said.out, said.err)
+    assert "characterising 4 cell and corner pairs with 3 jobs" in said.out
+    assert status == 1 and "no extracted netlist" in said.out

@@ -175,3 +175,89 @@ def test_rewrite_is_idempotent(library, models):
     after = {path.name: path.read_bytes() for path in models.glob("*.v")}
     print("models:", ", ".join(sorted(after)))
     assert after == before
+
+
+# Cells with no input
+@pytest.fixture(scope="module")
+def tie_library(tmp_path_factory):
+    """INV_8 and a tie cell, whose result has leakage alone."""
+    path = tmp_path_factory.mktemp("tie") / f"unfold15t__{CORNER}.lib"
+    shutil.copytree(CASES / "char" / CORNER / "INV_8", path.parent / "char" / CORNER / "INV_8")
+    shutil.copytree(CASES / "tie" / CORNER / "TIEHI", path.parent / "char" / CORNER / "TIEHI")
+    print(f"writing {path} with a tie cell")
+    liberty.write(CORNER, ["INV_8", "TIEHI"], path, path.parent / "char", [ROOT / "lef", CASES / "lef"])
+    return path
+
+
+def test_tie_cell_has_function_and_no_arc(tie_library):
+    complaints = liberty.check(tie_library)
+    print("complaints:", complaints)
+    assert complaints == []
+    tie = cell_of(parse_liberty(tie_library.read_text()), "TIEHI")
+    pin = tie.get_group("pin", "HI")
+    print(f"HI: direction {pin['direction']}, function {pin['function']}, leakage {tie['cell_leakage_power']}")
+    assert (pin["direction"], pin["function"]) == ("output", "1")
+    assert pin.get_groups("timing") == [] and pin.get_groups("internal_power") == []
+    assert tie.get_groups("leakage_power") == [] and tie["cell_leakage_power"] == pytest.approx(0.0123)
+    assert tie_library.read_text().count("lu_table_template") == 1
+
+
+def test_specify_leaves_tie_model(tie_library, tmp_path, capsys):
+    shutil.copy(ROOT / "verilog" / "INV_8.v", tmp_path)
+    model = "// TIEHI model\nmodule TIEHI (VGND, VNB, VPB, VPWR, HI);\n  input VGND;\n  output HI;\n  assign HI = 1'b1;\nendmodule\n"
+    (tmp_path / "TIEHI.v").write_text(model)
+    assert specify.main(["--lib", str(tie_library), "--verilog", str(tmp_path), "--cells", str(ROOT / "cells")]) == 0
+    assert "TIEHI.v has no input" in capsys.readouterr().out
+    assert (tmp_path / "TIEHI.v").read_text() == model
+
+
+# Half-written models and libraries
+def test_specify_checks_every_model_first(library, tmp_path, capsys):
+    for path in (ROOT / "verilog").glob("*.v"):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "INV_4.v").write_text((ROOT / "verilog" / "INV_8.v").read_text().replace("INV_8", "INV_4"))
+    before = {path.name: path.read_bytes() for path in tmp_path.glob("*.v")}
+    assert specify.main(["--lib", str(library), "--verilog", str(tmp_path), "--cells", str(ROOT / "cells")]) == 1
+    said = capsys.readouterr().err
+    print(said)
+    assert "has no cell INV_4; no model was written" in said
+    assert {path.name: path.read_bytes() for path in tmp_path.glob("*.v")} == before
+
+
+def tools_folder(tmp_path, names):
+    """A PATH folder that holds only these tools."""
+    folder = tmp_path / "tools"
+    folder.mkdir()
+    for name in names:
+        (folder / name).symlink_to(shutil.which(name))
+    return str(folder)
+
+
+@pytest.mark.parametrize("present, missing", [(["yosys"], "sta"), (["sta"], "yosys")])
+def test_missing_reader_leaves_no_library(tmp_path, monkeypatch, capsys, present, missing):
+    output = tmp_path / "out.lib"
+    monkeypatch.setenv("PATH", tools_folder(tmp_path, present))
+    status = liberty.main(["--corner", CORNER, "--output", str(output), "--char", str(CASES / "char"),
+                           "--lef", str(ROOT / "lef"), "--check", "INV_8"])
+    said = capsys.readouterr().err
+    print(said)
+    assert status == 1 and f"{missing} is not on the PATH" in said
+    assert not output.exists()
+
+
+def test_failed_check_leaves_no_library(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "out.lib"
+    monkeypatch.setattr(liberty, "check", lambda path: ["Warning: a made-up complaint"])
+    status = liberty.main(["--corner", CORNER, "--output", str(output), "--char", str(CASES / "char"),
+                           "--lef", str(ROOT / "lef"), "--check", "INV_8"])
+    said = capsys.readouterr().err
+    print(said)
+    assert status == 1 and "a made-up complaint" in said and str(output) + ".partial" in said
+    assert not output.exists()
+
+
+def test_checked_library_is_moved_into_place(tmp_path):
+    output = tmp_path / "out.lib"
+    assert liberty.main(["--corner", CORNER, "--output", str(output), "--char", str(CASES / "char"),
+                         "--lef", str(ROOT / "lef"), "--check", "INV_8"]) == 0
+    assert output.is_file() and not (tmp_path / "out.lib.partial").exists()

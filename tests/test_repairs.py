@@ -109,6 +109,15 @@ def test_load_not_finite_refused(name):
     assert str(path) in str(caught.value)
 
 
+def test_load_at_table_first_refused():
+    path = CASES / "recipes" / "load_table_first.toml"
+    with pytest.raises(NetlistError, match="is not above the characterisation table's first load of 0.5 fF") as caught:
+        read_recipe(path)
+    print(caught.value)
+    assert str(path) in str(caught.value)
+    assert read_recipe(CASES / "recipes" / "load_above_table_first.toml").rated_load_ff == 0.51
+
+
 def test_largest_finite_load_kept():
     assert read_recipe(CASES / "recipes" / "load_largest.toml").rated_load_ff == 1.7e308
 

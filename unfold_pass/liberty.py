@@ -137,7 +137,6 @@ def physical_cell(name, area, supplies):
 
 def logic_cell(name, area, supplies, signals, data, path, templates):
     slews, loads = data["index_slew_ns"], data["index_load_pf"]
-    delay, energy = templates[tuple(slews), tuple(loads)]
     pins = data["pins"]
     inputs = [pin for pin, entry in pins.items() if entry.get("direction") == "input"]
     outputs = [pin for pin, entry in pins.items() if entry.get("direction") == "output"]
@@ -148,10 +147,12 @@ def logic_cell(name, area, supplies, signals, data, path, templates):
     ground = "VGND" if "VGND" in supplies else None
     related = [f'      related_power_pin : "{power}";'] * bool(power) + [f'      related_ground_pin : "{ground}";'] * bool(ground)
 
-    # Leakage
+    # Leakage of each state, or of the one state of a cell with no input
     lines = [f'  cell ("{name}") {{', f"    area : {area};"]
     states = data["leakage"]
-    for state in states:
+    if not inputs and len(states) != 1:
+        raise LibertyError(f"{path}: a cell with no input has {len(states)} leakage states, not one")
+    for state in states if inputs else ():
         condition(state["when"], inputs, f"{path}: leakage when")
         lines += ["    leakage_power () {", f'      when : "{state["when"]}";', f"      value : {text(state['power_nw'])};", "    }"]
     if states:
@@ -175,6 +176,7 @@ def logic_cell(name, area, supplies, signals, data, path, templates):
                 raise LibertyError(f"{path}: arcs[{number}] runs from {arc['related_pin']} to {arc['pin']}, not from an input to an output")
             if arc["pin"] != pin:
                 continue
+            delay, energy = templates[tuple(slews), tuple(loads)]
             when = arc.get("when")
             guard, sdf = [], []
             if when:
@@ -236,8 +238,9 @@ def write(corner, cells, output, characterised="build/char", lefs=("build/lef", 
             raise LibertyError(f"{path}: result of cell {data['cell']}, not {cell}")
         key = (tuple(data["index_slew_ns"]), tuple(data["index_load_pf"]))
         size = f"{len(key[0])}x{len(key[1])}_{len(grids) + 1}"
-        grids.setdefault(key, (f"delay_{size}", f"energy_{size}"))
         arcs = len(data["arcs"])
+        if arcs:
+            grids.setdefault(key, (f"delay_{size}", f"energy_{size}"))
         print(f"liberty: {cell} from {path}, {arcs} {'arc' if arcs == 1 else 'arcs'}, area {area} um2", flush=True)
         found.append((cell, area, supplies, signals, data, path))
 
@@ -260,18 +263,26 @@ def write(corner, cells, output, characterised="build/char", lefs=("build/lef", 
     return content
 
 
+def reader(command):
+    """Run a tool that reads the library; a missing tool is an error that names it."""
+    try:
+        return subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LibertyError(f"{command[0]} is not on the PATH, so the library cannot be checked") from None
+
+
 def check(path):
     """Complaints of OpenSTA and Yosys about a library; an empty list when both read it cleanly."""
     path = Path(path).resolve()
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "read.tcl"
         script.write_text(f"read_liberty {{{path}}}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-        sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        sta = reader(["sta", "-no_init", "-no_splash", "-exit", str(script)])
     said = sta.stdout + sta.stderr
     complaints = re.findall(r"(?im)^\[?(?:warning|error).*", said)
     if sta.returncode or "CELLS 0" in said or "CELLS" not in said:
         complaints.append(f"OpenSTA exited with {sta.returncode}: {said.strip()[-500:]}")
-    yosys = subprocess.run(["yosys", "-q", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True)
+    yosys = reader(["yosys", "-q", "-p", f'read_liberty -lib "{path}"'])
     if yosys.returncode or yosys.stdout.strip() or yosys.stderr.strip():
         complaints.append(f"Yosys exited with {yosys.returncode}: {(yosys.stdout + yosys.stderr).strip()[-500:]}")
     return complaints
@@ -287,16 +298,24 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="then read the library with OpenSTA and Yosys")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
+    output = Path(args.output)
+    partial = output.with_name(output.name + ".partial")
     try:
-        write(args.corner, args.cells, args.output, args.char, args.lef or ("build/lef", "lef"),
+        # Write and check under a temporary name
+        write(args.corner, args.cells, partial, args.char, args.lef or ("build/lef", "lef"),
               command=f"python -m unfold_pass.liberty {' '.join(argv)}")
         if args.check:
-            complaints = check(args.output)
+            complaints = check(partial)
             if complaints:
-                raise LibertyError(f"{args.output}: " + "; ".join(complaints))
-            print(f"liberty: OpenSTA and Yosys read {args.output} with no complaint", flush=True)
+                raise LibertyError(f"{partial}: " + "; ".join(complaints))
+            print(f"liberty: OpenSTA and Yosys read {partial} with no complaint", flush=True)
+        partial.replace(output)
+        print(f"liberty: moved {partial} to {output}", flush=True)
     except UnfoldError as exc:
         print(f"liberty: {exc}", file=sys.stderr)
+        return 1
+    except OSError as exc:
+        print(f"liberty: cannot write {exc.filename or output}: {exc.strerror}", file=sys.stderr)
         return 1
     return 0
 

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import function as function_module
 from . import template as template_module
 from . import units
+from .characterise import tables
 from .errors import UnfoldError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -371,6 +372,9 @@ def read_recipe(path):
     load = data["rated_load_ff"]
     if isinstance(load, bool) or not isinstance(load, (int, float)) or not 0 < load < math.inf:
         raise NetlistError(f"{source}: rated_load_ff {load!r} is not a finite positive number")
+    if not load / 1000 > tables.LOAD_LOW_PF:
+        raise NetlistError(f"{source}: rated_load_ff {load!r} is not above the characterisation table's first load "
+                           f"of {tables.LOAD_LOW_PF * 1000:g} fF")
 
     # Check pins
     pins = data["pins"]

@@ -122,24 +122,30 @@ def main(argv=None):
         if not models:
             raise SpecifyError(f"{args.verilog}: no model CELL.v")
 
-        # Rewrite each model
+        # Check every model before writing any
+        rewritten = []
         for model in models:
             name, text = model.stem, model.read_text(encoding="utf-8")
             if not re.search(r"^\s*output\b", text, re.M):
                 print(f"specify: {model} has no output, left as it is", flush=True)
                 continue
             if name not in cells:
-                raise SpecifyError(f"{model}: {args.lib} has no cell {name}")
+                raise SpecifyError(f"{model}: {args.lib} has no cell {name}; no model was written")
+            if not any(plain(pin["direction"]) == "input" for pin in cells[name].get_groups("pin")):
+                print(f"specify: {model} has no input in {args.lib}, left as it is", flush=True)
+                continue
             load = netlist.read_recipe(Path(args.cells) / name / "recipe.toml").rated_load_ff / 1000
             found = paths(cells[name], library, args.slew, load)
             if not found:
-                raise SpecifyError(f"{args.lib}: cell {name} has no timing arc")
-            updated = rewrite(text, specify_block(found), Path(args.lib).name, model)
+                raise SpecifyError(f"{args.lib}: cell {name} has no timing arc; no model was written")
+            rewritten.append((model, text, rewrite(text, specify_block(found), Path(args.lib).name, model), load, len(found)))
+
+        # Write the models
+        for model, text, updated, load, count in rewritten:
             if updated != text:
                 model.write_text(updated)
             state = "rewritten" if updated != text else "unchanged"
-            count = f"{len(found)} {'path' if len(found) == 1 else 'paths'}"
-            print(f"specify: {model} {state}, {count} at {load:g} pF and {args.slew:g} ns", flush=True)
+            print(f"specify: {model} {state}, {count} {'path' if count == 1 else 'paths'} at {load:g} pF and {args.slew:g} ns", flush=True)
     except UnfoldError as exc:
         print(f"specify: {exc}", file=sys.stderr)
         return 1

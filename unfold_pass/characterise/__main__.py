@@ -24,14 +24,22 @@ def job(name, corner, cells, extracted, output, step_ps):
                                      Path(output) / corner.name / name, step_ps)
     except UnfoldError as exc:
         return name, corner.name, None, str(exc), time.monotonic() - started
+    except OSError as exc:
+        message = f"{name} at {corner.name}: cannot write {exc.filename or output}: {exc.strerror}"
+        return name, corner.name, None, message, time.monotonic() - started
     return name, corner.name, result, None, time.monotonic() - started
+
+
+def cores():
+    """Cores that this process may run on."""
+    return len(os.sched_getaffinity(0))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="characterise cells into build/char/CORNER/CELL/result.json")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/unfold.toml; repeat for more")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells and corners at once (default: one per core)")
+    parser.add_argument("--jobs", type=int, default=cores(), help="cells and corners at once (default: one per core that this process may use)")
     parser.add_argument("--config", default=corners_module.CONFIG, help="signoff configuration that names the corners")
     parser.add_argument("--cells-folder", default="cells", help="folder of schematics and recipes")
     parser.add_argument("--extracted", default="build/extracted", help="folder of NAME.spice from signoff extract")
@@ -51,6 +59,13 @@ def main(argv=None):
         return 1
     if arguments.jobs < 1:
         print(f"{COMMAND}: --jobs must be at least 1", file=sys.stderr)
+        return 1
+
+    # Make the run folders' root
+    try:
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        print(f"{COMMAND}: cannot make the run folder {exc.filename or arguments.out}: {exc.strerror}", file=sys.stderr)
         return 1
 
     # Run every pair

@@ -195,6 +195,17 @@ def text(cell, header, vdd, netlist, first_runs, python, folder):
     return "\n".join(lines) + "\n"
 
 
+def leakage_text(cell, header, netlist):
+    """A deck of leakage alone, for a cell with no input."""
+    nets = [SUPPLY_NETS.get(port, port) for port in cell.ports]
+    lines = [header.rstrip("\n"), f".include {netlist}", "Vsupply vpwr 0 {vdd}"]
+    lines += [f"C{load_name(pin)[1:]} {pin} 0 {cell.rated_load_pf:g}p" for pin in cell.outputs]
+    lines += [f"X1 {' '.join(nets)} {cell.name}", ".control", "set num_threads=1"]
+    _, leakage = leakage_loop((), 0)
+    lines += ["* leakage of the one state", *leakage, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def chosen_text(runs, inputs):
     """The script that hands the chosen runs back to the session."""
     lines = ["* chosen runs", ".control", *run_vectors(runs, inputs), ".endc"]

@@ -174,7 +174,8 @@ def assemble(cell, corner, folder, step_ps, seconds):
     missing = [index for index in range(len(states)) if index not in powers]
     if missing:
         raise CharacteriseError(f"{where}: no leakage of input state {missing[0]} ({results})")
-    leak = {state: measure.leakage_power(powers[index]) for index, state in enumerate(states)}
+    sources = {state: powers[index] for index, state in enumerate(states)}
+    leak = {state: measure.leakage_power(sources[state]) for state in states}
 
     # Tables of every arc
     entries, charges = [], {pin: {"rise": [], "fall": []} for pin in cell.inputs}
@@ -191,8 +192,8 @@ def assemble(cell, corner, folder, step_ps, seconds):
             after = tuple(1 if position == run.switch else level for position, level in enumerate(run.levels))
             for edge, name, window in ((rising, "rise", plan.output_windows(arc)[0]), (falling, "fall", plan.output_windows(arc)[1])):
                 start, end = (before, after) if window == 1 else (after, before)
-                mean_leakage = (leak[start] + leak[end]) / 2
-                energy = measure.edge_energy(edge.energies, edge.charge, mean_leakage, run.window_ns * 1e-9,
+                mean_leakage = measure.mean_leakage(sources[start], sources[end])
+                energy = measure.edge_energy(edge.energies, arc.related, mean_leakage, run.window_ns * 1e-9,
                                              run.load_pf * 1e-12, vdd, name == "rise")
                 values[f"cell_{name}"][row][column] = edge.delay * 1e9
                 values[f"{name}_transition"][row][column] = edge.transition * 1e9
@@ -216,6 +217,12 @@ def assemble(cell, corner, folder, step_ps, seconds):
                         "side_state": side, **{key: grid(table) for key, table in values.items()}})
 
     # Describe the pins
+    leakage = [{"when": arcs_module.state_text(cell.inputs, state), "power_nw": significant(leak[state] * 1e9)} for state in states]
+    return summary(cell, corner, step_ps, seconds, slews, loads, pin_entries(cell, charges), entries, leakage)
+
+
+def pin_entries(cell, charges):
+    """Liberty's pins: each input's capacitance from its charges, each output's function."""
     pins = {}
     for pin in cell.ports:
         if pin in cell.inputs:
@@ -224,14 +231,44 @@ def assemble(cell, corner, folder, step_ps, seconds):
                          "rise_capacitance_pf": significant(rise), "fall_capacitance_pf": significant(fall)}
         elif pin in cell.outputs:
             pins[pin] = {"direction": "output", "function": arcs_module.liberty_function(cell.expressions[pin])}
+    return pins
 
+
+def summary(cell, corner, step_ps, seconds, slews, loads, pins, arcs, leakage):
     temp = int(corner.temp) if float(corner.temp).is_integer() else corner.temp
     return {
         "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": temp,
         "rated_load_pf": cell.rated_load_pf, "max_step_ps": step_ps, "cpu_seconds": round(seconds, 2),
-        "index_slew_ns": slews, "index_load_pf": loads, "pins": pins, "arcs": entries,
-        "leakage": [{"when": arcs_module.state_text(cell.inputs, state), "power_nw": significant(leak[state] * 1e9)} for state in states],
+        "index_slew_ns": slews, "index_load_pf": loads,
+        "pins": pins, "arcs": arcs, "leakage": leakage,
     }
+
+
+def characterise_leakage(cell, corner, header, folder, step_ps):
+    """A cell with no input, such as a tie cell: its one state's leakage, its outputs' functions and no arc."""
+    where = f"{cell.name} at {corner.name}"
+    (folder / ".spiceinit").write_text(SPICEINIT, encoding="utf-8")
+    (folder / DECK).write_text(deck.leakage_text(cell, header, NETLIST), encoding="utf-8")
+
+    # Run the session
+    start = time.monotonic()
+    returncode, text, seconds = run_session(folder, where)
+    check_session(returncode, text, folder, where)
+    results = folder / deck.RESULTS
+    try:
+        _, powers = measure.read_results(results, ())
+    except measure.MeasureError as exc:
+        raise CharacteriseError(f"{where}: failed measurement: {exc}") from None
+    if sorted(powers) != [0]:
+        raise CharacteriseError(f"{where}: no leakage of the cell's one state ({results})")
+
+    # Write the result
+    leakage = [{"when": "", "power_nw": significant(measure.leakage_power(powers[0]) * 1e9)}]
+    result = summary(cell, corner, step_ps, seconds, tables.slew_index(), tables.load_index(cell.rated_load_pf),
+                     pin_entries(cell, {}), [], leakage)
+    result["wall_seconds"] = round(time.monotonic() - start, 2)
+    plan.write_json(folder / RESULT, result)
+    return result
 
 
 def characterise(cell, corner, header, netlist, folder, step_ps=MAX_STEP_PS, python=sys.executable):
@@ -245,6 +282,10 @@ def characterise(cell, corner, header, netlist, folder, step_ps=MAX_STEP_PS, pyt
     # Take the netlist
     check_netlist(cell, netlist, where)
     shutil.copyfile(netlist, folder / NETLIST)
+
+    # Leakage alone without inputs
+    if not cell.inputs:
+        return characterise_leakage(cell, corner, header, folder, step_ps)
 
     # Plan the first runs
     arcs = arcs_module.derive_arcs(cell.expressions, cell.inputs)

@@ -83,25 +83,25 @@ def check_edge(edge, expected_high, vdd, where):
         )
 
 
-def edge_energy(energies, charge, leakage_power, window, load, vdd, output_rises):
-    """Internal energy of one output edge in J, from the energy of every source over the edge's window.
+def edge_energy(energies, switching, leakage, window, load, vdd, output_rises):
+    """Internal energy of one output edge in J, from the energy of each source over the edge's window.
 
-    Every source counts, the supply and each input, held ones too, since pass devices draw charge
-    from their data inputs. Three parts leave the sum.
-    The switching pin's own charge: an ideal source that puts charge Q on the pin spends Q V / 2 on it
-    (and takes it back when the pin falls). Liberty books this as the input net's switching power,
-    half C_pin V^2 an edge. What the switching source gives beyond it, through the gate-drain overlap,
-    stays in the sum, because it reaches the supply.
-    The leakage over the window.
-    The load's share. Liberty adds half C_load V^2 of switching power for every output edge, C_load V^2
-    for a rise and a fall, which is what the sources spend on the load: all of it on the rising edge
-    (half stored, half lost on the way) and none on the falling edge, when the load empties into ground.
-    So C_load V^2 leaves the rising edge and nothing the falling one.
+    The supply and every held input count, since pass devices draw charge from their data inputs.
+    The switching input's source is left out whole. In a block the cell that drives that pin pays
+    Q V an edge for it, which the input net's switching power already books from the pin capacitance.
+    Each counted source's leakage over the window leaves the sum, and so does the load's share:
+    C_load V^2 on the rising edge, which the output net's switching power books, and nothing on the
+    falling edge, when the load empties into ground.
     """
-    total = sum(energies.values())
-    pin = charge * vdd / 2
+    if switching not in energies:
+        raise MeasureError(f"no energy of the switching input {switching}")
+    counted = [source for source in energies if source != switching]
+    missing = [source for source in counted if source not in leakage]
+    if missing:
+        raise MeasureError(f"no leakage of source {missing[0]}")
+    total = sum(energies[source] - leakage[source] * window for source in counted)
     load_share = load * vdd**2 if output_rises else 0.0
-    return total - pin - leakage_power * window - load_share
+    return total - load_share
 
 
 def capacitance(charge, vdd, rising):
@@ -112,6 +112,11 @@ def capacitance(charge, vdd, rising):
 def leakage_power(powers):
     """Static power of one input state in W: the supply and every input source."""
     return sum(powers.values())
+
+
+def mean_leakage(first, second):
+    """Each source's static power, the mean of two input states, in W."""
+    return {source: (first[source] + second[source]) / 2 for source in first}
 
 
 def describe(run, arc):

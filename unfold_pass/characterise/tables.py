@@ -34,7 +34,7 @@ def slew_index():
 def load_index(rated_pf):
     """Loads from 0.5 fF to four times the rated load, in pF."""
     if not LOAD_LOW_PF < rated_pf:
-        raise ValueError(f"rated load {rated_pf} pF is not above the table's first load of {LOAD_LOW_PF} pF")
+        raise ValueError(f"rated load {rated_pf:g} pF is not above the table's first load of {LOAD_LOW_PF:g} pF")
     return geometric(LOAD_LOW_PF, LOAD_OVER_RATED * rated_pf)
 
 

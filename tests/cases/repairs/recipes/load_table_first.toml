@@ -1,0 +1,5 @@
+drive = 1
+rated_load_ff = 0.5
+pins = { A = "input", Y = "output" }
+pair = []
+restoring = ["XMN1"]

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` creates a Python environment in `.venv`, installs the package, builds every cell into `build/` and then maps, places and routes the block (`make cells` and `make block` do each part alone). `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
+`make` creates a Python environment in `.venv`, installs the package, builds every cell into `build/`, maps, places and routes the block, and then characterises the logic cells into the libraries of `build/lib/` (`make cells`, `make block` and `make lib` do each part alone). `make lib JOBS=4` runs at most four characterisation sessions at once; without `JOBS` you get one for each core that the characteriser may use. `make check` runs pytest and then `signoff run signoff/unfold.toml`, and prints the open items of `signoff/pending`.
 
 The machine must have Magic, netgen, ngspice 45, KLayout, OpenROAD, Yosys, Icarus Verilog and the sign-off command `signoff` on the PATH, `PDK_ROOT` and `PDK` set to the sky130A kit, and `FLOW_HOME` set to OpenROAD-flow-scripts' `flow` folder, whose sky130hd KLayout technology gives the block's GDS layers. `.ci/run` installs Icarus Verilog where it is missing and checks the rest before it builds.
 
@@ -102,11 +102,11 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 `make lib` characterises the four logic cells at the two CI corners, tt_025C_1v80 and ss_100C_1v60, and writes `build/lib/unfold15t__CORNER.lib` for each. It runs four steps:
 
 1. `signoff extract signoff/unfold.toml` writes each cell's netlist with wire resistance to `build/extracted/`. The characteriser simulates exactly this netlist.
-2. `python -m unfold_pass.characterise` runs one ngspice 45 session for each cell and corner, one thread each, with the kit's combined models and the header that signoff writes. A pool of workers, one for each core, runs the sessions in `build/char/CORNER/CELL/`. Each session loops over its table points with `alter`, and stops the cell with its name on a missing or garbled netlist, an ngspice error or a failed measure.
-3. `python -m unfold_pass.liberty` writes one library for each corner, with TAP, FILL1 and FILL4 as cells of area and supply pins only, and checks that OpenSTA and Yosys read it without a complaint.
-4. `python -m unfold_pass.specify` rewrites each model in `build/verilog/` with a `specify` block, read from the typical library at the rated load and a 100 ps ramp.
+2. `python -m unfold_pass.characterise` runs one ngspice 45 session for each cell and corner, one thread each, with the kit's combined models and the header that signoff writes. A pool of workers, one for each core that the process may use (or `JOBS`), runs the sessions in `build/char/CORNER/CELL/`. Each session loops over its table points with `alter`, and stops the cell with its name on a missing or garbled netlist, an ngspice error or a failed measure. A cell with no input, such as a tie cell, gets one session of leakage alone.
+3. `python -m unfold_pass.liberty` writes one library for each corner, with TAP, FILL1 and FILL4 as cells of area and supply pins only, and a cell with no input as its leakage and its outputs' functions ("1" or "0") with no arc. It writes `NAME.lib.partial`, checks that OpenSTA and Yosys read it without a complaint, and only then moves it to `NAME.lib`.
+4. `python -m unfold_pass.specify` rewrites each model in `build/verilog/` with a `specify` block, read from the typical library at the rated load and a 100 ps ramp. It checks every model against the library before it writes any, and leaves a model with no input as it is.
 
-`make views` copies the libraries into `lib/` and the models into `verilog/`, and signoff compares both with a fresh build.
+`make views` first rebuilds whatever is stale among the cells, the libraries and the specify step, then copies the LEFs into `lef/`, the libraries into `lib/` and the models into `verilog/` once every one of them exists. Signoff compares all three with a fresh build.
 
 | Setting | Value |
 |---|---|
@@ -115,22 +115,32 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Arcs | from the recipe's function; an input whose sense depends on the others (XOR2_4's inputs, MUX2_4's S) gets one arc for each sense, split by `when` |
 | Side states | every state that an arc's `when` allows is probed at the table's corners and centre, and the full table is run for the slowest; states within 1% of each other count as one |
 | Time step | at most 2 ps: halving it moved no delay by more than 0.18% (`step_check.json` in each run folder) |
-| Energy | the integral of voltage times current over the supply and every input source, held inputs too, less leakage, the load's C V squared on the rising output edge and the switching pin's own charge (Q V / 2) |
+| Energy | the integral of voltage times current over the supply and every held input's source, less their leakage and the load's C V squared on the rising output edge; the switching input's source is left out, because the cell that drives it pays for that pin's charge, which the input net's switching power books from the pin capacitance |
 | Pin capacitance | charge over swing at the pin, with the output at its rated load |
 | Leakage | every input state, from the supply and the input sources |
 
-Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from three energy items where it counts the supplies alone (listed with their figures in `signoff/pending`).
+Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from MUX2_4's energy item at ss, where signoff counts the supplies alone and the held input A1 gives 33.4 of the library's 114.6 fJ (listed in `signoff/pending`).
 
-The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated load and a 100 ps ramp, the worst over each cell's arcs, and the kit's from `sky130_fd_sc_hd__tt_025C_1v80.lib` at the same point with the same interpolation. Energy is rise plus fall of the worst arc. The CPU time is that of `make lib` for both corners on this machine.
+A second simulation holds the energy to what a block really spends. `tests/test_energy.py` builds and extracts INV_8 and MUX2_4, drives each from INV_8 cells for four cycles at 100 MHz into 0.5 fF at tt (`tests/cases/energy/`), and sums the cell's supply, the held inputs' drivers and the switching driver's Q V on its net. It compares that with what the library books: the internal energy at the simulated slews, the input net's C_pin V squared, the load's C V squared and leakage.
 
-| Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From the supplies alone (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
+| Bench | Real (fJ a cycle) | Booked (fJ a cycle) | Difference |
+|---|---|---|---|
+| INV_8 driven by INV_8 | 119.29 | 119.47 | +0.2% |
+| MUX2_4, S toggling, A0 = 1, A1 = 0 | 149.17 | 149.38 | +0.1% |
+| MUX2_4, S toggling, A0 = 0, A1 = 1 | 164.37 | 173.27 | +5.4% |
+
+The last bench misses the test's 5% (`miss:energy:MUX2_4_held_A1`). Its internal energy agrees within 1.0%, but Liberty gives S one pin capacitance, 8.86 fF from the state A0 = 1, A1 = 0, where this state charges 6.55 fF. With the earlier definition, which kept the switching source's energy beyond Q V / 2, the INV_8 bench read 139.73 fJ (+17.1%).
+
+The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated load and a 100 ps ramp, the worst over each cell's arcs, and the kit's from `sky130_fd_sc_hd__tt_025C_1v80.lib` at the same point with the same interpolation. Energy is rise plus fall of the worst arc, and the held inputs' share of it comes from that arc's run at the rated point in `build/char/tt_025C_1v80/CELL/results.txt`. The CPU time is that of `make lib` for both corners on this machine.
+
+| Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From held inputs (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 64.0 | 49.5 | 37.7 | A 24.6 | 50 |
-| MUX2_4 | 310.0 | 303.5 | mux2_4: 377.2 / 435.6 | 148.7 | 104.4 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 293 |
-| XOR2_4 | 394.1 | 379.0 | xor2_4: 518.7 / 286.2 | 188.2 | 175.9 | 62.0 | A 11.3, B 6.9 | 494 |
-| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 121.9 | 106.3 | 57.2 | A 4.1, B 14.5 | 171 |
+| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 50 |
+| MUX2_4 | 310.0 | 303.5 | mux2_4: 377.2 / 435.6 | 148.2 | 43.8 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 293 |
+| XOR2_4 | 394.1 | 379.0 | xor2_4: 518.7 / 286.2 | 187.4 | 11.6 | 62.0 | A 11.3, B 6.9 | 494 |
+| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 117.6 | 21.5 | 57.2 | A 4.1, B 14.5 | 171 |
 
-The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their inputs: at this point MUX2_4's S arc takes 44 fJ of its 149 fJ from them, and GDIAND2_4's B arc 16 fJ of its 122 fJ.
+The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their held inputs: at this point MUX2_4's S arc takes 43.8 fJ of its 148.2 fJ from A1, and GDIAND2_4's A arc 21.5 fJ of its 117.6 fJ from B.
 
 ## Building one cell
 
