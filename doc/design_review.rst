@@ -359,7 +359,7 @@ Characterisation
    * - R17
      - A mux's data states tie to 0.01%, so a full table for every state within 1% of the slowest would run every data state.
      - States within 1% of each other count as one, and the full table is run for the slowest alone. The time step is fixed at 2 ps, where halving it moved no delay by more than 0.18%.
-     - ``tests/test_characterise.py`` (the slowest state with unequal delays in both orders); ``probes.json`` and ``step_check.json`` in each run folder; ``make lib``'s CPU time (1008 s for both corners of the four cells).
+     - ``tests/test_characterise.py`` (the slowest state with unequal delays in both orders); ``probes.json`` and ``step_check.json`` in each run folder; ``make lib``'s CPU time (1008 s for both corners of the four cells at first, 340 s since C1).
    * - R18
      - A characteriser that leaves out a corner whose levels bench fails would judge a bench that signoff judges, and signoff reads a missing corner file only as a note.
      - Both CI corners are always written, and ``make lib`` fails when either library is missing. A levels miss stays a listed ``spec`` row. The characteriser judges only that its own transients reach their rails.
@@ -385,7 +385,7 @@ These cases were run on the landed library from a clean clone. R27 came from a s
    * - R27
      - INV_8 driven by an INV_8 into 0.5 fF at tt spends 119.3 fJ a cycle, and the library booked 139.7 fJ (its internal energy, the input net's C_pin V squared, the load's C V squared and leakage). The characteriser kept what the switching input's source gave beyond Q V / 2, which the driver's Q V on the net already pays. Signoff's ``arcs`` read 87.26 against 41.4 fJ at tt.
      - The switching input's source leaves the internal energy whole, and each counted source's own leakage leaves it too. Held inputs stay, since no switching power books them. INV_8's energy items pass at both corners, and its two ``tool:`` rows are gone. MUX2_4's row at ss stays, since its held A1 alone carries it past signoff's factor of 1.35 (114.6 against 81.12 fJ).
-     - ``tests/test_energy.py``: INV_8 driven by INV_8 books 119.47 fJ against 119.29 fJ (the earlier library read +17.1%), and MUX2_4 with A0 = 1 and A1 = 0 held by INV_8 cells books 149.38 against 149.17 fJ. With A0 = 0 and A1 = 1 it books +5.4%, past the test's 5%, because S's one pin capacitance is that of the other state, and is listed as ``miss:energy:MUX2_4_held_A1``. Its internal energy agrees within 1.0%. ``tests/test_characterise.py`` checks the parts by hand. Signoff ``arcs``.
+     - ``tests/test_energy.py``: INV_8 driven by INV_8 books 119.36 fJ against 119.29 fJ (the earlier library read +17.1%), and MUX2_4 with A0 = 1 and A1 = 0 held by INV_8 cells books 149.34 against 149.17 fJ. With A0 = 0 and A1 = 1 it books +5.4%, past the test's 5%, because S's one pin capacitance is that of the other state, and is listed as ``miss:energy:MUX2_4_held_A1``. Its internal energy agrees within 1.0%. ``tests/test_characterise.py`` checks the parts by hand. Signoff ``arcs``.
    * - R32
      - A cell with no input (a TIEHI recipe, ``function = "HI = 1"``) stopped the characteriser with an ``IndexError``, and the Liberty writer had a place only for taps and fillers among cells without arcs.
      - A cell with no input is characterised for the leakage of its one state, and written with its output pin, its function ("1" or "0") and ``cell_leakage_power``, with no arc, as the kit's conb_1 is. The specify step leaves its model as it is.
@@ -414,3 +414,20 @@ These cases were run on the landed library from a clean clone. R27 came from a s
      - ``make -j3 lib`` under an affinity of three cores ran 8 jobs, because the default was ``os.cpu_count()``.
      - The default is the count of cores that the process may run on, and ``make lib JOBS=N`` sets it. The README says that ``make`` also runs ``lib``.
      - ``tests/test_characterise.py`` (an affinity of three cores gives 3 jobs); ``tests/test_makefile.py`` (``JOBS=3`` reaches the command).
+
+Characterisation cost
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - MUX4_4 has 8 arcs over 64 side states, 324 probe runs and 392 table runs a corner. Its schematic alone took 260 CPU s a corner at a 4 ps step, and its RC extraction runs about 2.6 times as long as its schematic, so both corners would have cost over 25 CPU minutes at the 2 ps step, past the 15 minutes that the cell may add to ``.ci/run``. Of that, 51% fell on the probes and table points at four times the rated load, with 6 ns of settling at a 2 ps step.
+     - The sessions use ngspice's KLU solver (about 1.6 times as fast on the RC netlists, figures within 0.05%). Each run's largest step is a tenth of the slower of its input ramp and its load's part of the settling time, between 2 and 4 ps, and each window settles for 0.7 ns and 0.8 ns per rated load instead of 1.0 and 1.25 ns. The table of the chosen state reuses the five points that its probes already ran. A fixed 4 ps step was tried first and refused by the halving check on INV_8 (0.69% at 10 ps and 0.5 fF), and a cap of 8 ps on XOR2_4 (a slew moved 2.9%). The table, the states and the step check are unchanged. The check also halves the slews now (2% and 0.5 ps) and doubles the settling time at the corners (0.5% and 2%).
+     - ``step_check.json`` of every run folder (halving moved no delay by more than 0.18% and no slew by more than 0.91%, doubling the settling time no delay by more than 0.05%); the new tables lie within 0.3% in delay, 0.44 ps in slew and 0.42 fJ in energy of the earlier ones; ``make lib`` took 340 CPU s for the four cells against 1008 s; ``tests/test_characterise.py`` (each tolerance just past, the step rule and the stretched window).
+

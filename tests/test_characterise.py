@@ -37,9 +37,9 @@ def close(value, expected, tolerance=TOLERANCE, scale=None):
     return abs(value - expected) <= tolerance * (scale if scale is not None else abs(expected))
 
 
-def run(cell, netlist, folder):
-    print(f"characterising {cell.name} from {netlist.name}")
-    return engine.characterise(cell, CORNER, HEADER, netlist, folder)
+def run(cell, netlist, folder, step_ps=engine.MAX_STEP_PS):
+    print(f"characterising {cell.name} from {netlist.name} at a {step_ps:g} ps step")
+    return engine.characterise(cell, CORNER, HEADER, netlist, folder, step_ps)
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +50,8 @@ def rc_result(tmp_path_factory):
 @pytest.fixture(scope="module")
 def switch_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switch") / "SWITCH_AND"
-    run(SWITCH_AND, CASES / "switch_and.spice", folder)
+    # Ideal switches close at once, which no transistor does, so their charge is resolved at the floor step
+    run(SWITCH_AND, CASES / "switch_and.spice", folder, tables.STEP_FLOOR_PS)
     return folder
 
 
@@ -345,3 +346,51 @@ def test_jobs_follow_affinity(tmp_path, monkeypatch, capsys):
     print(said.out, said.err)
     assert "characterising 4 cell and corner pairs with 3 jobs" in said.out
     assert status == 1 and "no extracted netlist" in said.out
+
+
+# The step's halving and the window's doubling
+def evidence(delay=0.0, slews=(), key="half_step"):
+    found = {"half_step": {"largest_change": 0.0, "largest_slew_change": 0.0},
+             "twice_settling": {"largest_change": 0.0, "largest_slew_change": 0.0}}
+    found[key] = {"largest_change": delay, "largest_slew_change": engine.slew_excess(slews)}
+    return found
+
+
+@pytest.mark.parametrize("key, change", [("half_step", "halving the time step"), ("twice_settling", "doubling the settling time")])
+@pytest.mark.parametrize("delay, slews, refused", [
+    (0.0049, [(0.0199, 5.0), (0.5, 0.49)], None),
+    (0.0051, [], "moves a delay by 0.51%"),
+    (0.0, [(0.0201, 0.51)], "moves a slew by 2.01%"),
+])
+def test_step_check_just_past_each_tolerance(key, change, delay, slews, refused):
+    if refused is None:
+        engine.judge_step(evidence(delay, slews, key), "CELL at tt", "step_check.json")
+        return
+    with pytest.raises(CharacteriseError, match=refused) as caught:
+        engine.judge_step(evidence(delay, slews, key), "CELL at tt", "step_check.json")
+    print(caught.value)
+    assert change in str(caught.value) and "step_check.json" in str(caught.value)
+
+
+def test_slew_excess_takes_the_largest_past_the_floor():
+    assert engine.slew_excess([(0.03, 0.6), (0.05, 0.7)]) == 0.05
+    assert engine.slew_excess([(0.05, 0.7), (0.03, 0.6)]) == 0.05
+    assert engine.slew_excess([(0.09, 0.4), (0.03, 0.6)]) == 0.03
+    assert engine.slew_excess([]) == 0.0
+
+
+def test_step_follows_the_slower_edge_within_floor_and_cap():
+    slews, loads = tables.slew_index(), tables.load_index(0.08)
+    steps = [[tables.step_ps(slew, load, 0.08, engine.MAX_STEP_PS) for load in loads] for slew in slews]
+    print(steps)
+    assert steps[0][0] == tables.STEP_FLOOR_PS and steps[-1][0] == steps[0][-1] == engine.MAX_STEP_PS
+    assert all(row == sorted(row) for row in steps)
+    assert tables.step_ps(0.06, 0.0005, 0.08, 100) == pytest.approx(10.0)
+    assert tables.step_ps(0.01, 0.01, 0.08, 100) == pytest.approx(10.0)
+    assert tables.step_ps(1.5, 0.0005, 0.08, 1.0) == 1.0
+
+
+def test_window_stretches_the_settling_alone():
+    usual, stretched = tables.window_ns(0.6, 0.08, 0.08), tables.window_ns(0.6, 0.08, 0.08, 2.0)
+    assert usual == pytest.approx(1.0 + tables.SETTLE_NS + tables.SETTLE_PER_RATED_NS)
+    assert stretched - usual == pytest.approx(tables.SETTLE_NS + tables.SETTLE_PER_RATED_NS)

@@ -12,7 +12,7 @@ module MUX2_4 (A0, A1, S, VGND, VNB, VPB, VPWR, X);
   specify
     if (~S) (A0 => X) = (0.259, 0.260);
     if (S) (A1 => X) = (0.263, 0.259);
-    if (~A0 & A1) (S => X) = (0.310, 0.303);
-    if (A0 & ~A1) (S => X) = (0.274, 0.271);
+    if (~A0 & A1) (S => X) = (0.310, 0.304);
+    if (A0 & ~A1) (S => X) = (0.274, 0.272);
   endspecify
 endmodule

@@ -22,9 +22,13 @@ LOG = "run.log"
 DECK = "run.sp"
 NETLIST = "cells.spice"
 CHOICE_ERROR = "choice_error.txt"
-# Largest time step of every transient, in ps; halving it must move no delay by more than STEP_TOLERANCE
-MAX_STEP_PS = 2.0
+# Cap of every transient's largest time step, in ps. Halving a run's step, or doubling its settling time,
+# must move no delay by more than STEP_TOLERANCE, and no slew by more than SLEW_STEP_TOLERANCE where it
+# moves by more than SLEW_STEP_FLOOR_PS
+MAX_STEP_PS = 4.0
 STEP_TOLERANCE = 0.005
+SLEW_STEP_TOLERANCE = 0.02
+SLEW_STEP_FLOOR_PS = 0.5
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 # Files of an earlier session, removed before a new one
 STALE = (RESULT, LOG, deck.RESULTS, deck.CHOSEN, plan.PLAN, plan.TABLES, plan.PROBES, plan.STEP_CHECK, CHOICE_ERROR)
@@ -124,29 +128,59 @@ def check_session(returncode, text, folder, where):
         raise CharacteriseError(f"{where}: ngspice stopped with status {returncode} ({folder / LOG})")
 
 
-def step_check(runs, arcs, edges, vdd, path, step_ps):
-    """Delays of the first arc at the table's corners, at the step and at half of it; slews and energies for the record."""
+def variations(runs, arcs, edges, vdd, path, purpose):
+    """Delays, slews and energies of the first arc at the table's corners, in its probes and in the runs of one purpose."""
     points = []
-    for check in (run for run in runs if run.purpose == "check"):
+    for check in (run for run in runs if run.purpose == purpose):
         arc = arcs[check.arc]
         probe = next(run for run in runs if run.purpose == "probe" and run.arc == check.arc
                      and run.levels == check.levels and run.point == check.point)
-        whole = measure.output_edges(edges, probe, arc, vdd, path)
-        half = measure.output_edges(edges, check, arc, vdd, path)
-        entry = {"slew_ns": check.slew_ns, "load_pf": check.load_pf}
-        for name, at_step, at_half in zip(("cell_rise", "cell_fall"), whole, half):
-            change = abs(at_half.delay - at_step.delay) / abs(at_half.delay)
-            entry[name] = {f"at_{step_ps:g}_ps_ns": significant(at_step.delay * 1e9),
-                           f"at_{step_ps / 2:g}_ps_ns": significant(at_half.delay * 1e9), "change": significant(change)}
-        for name, at_step, at_half in zip(("rise_transition", "fall_transition"), whole, half):
-            entry[name + "_change"] = significant(abs(at_half.transition - at_step.transition) / abs(at_half.transition))
-        for name, at_step, at_half in zip(("rise_energy", "fall_energy"), whole, half):
-            total, halved = sum(at_step.energies.values()), sum(at_half.energies.values())
-            entry[name + "_change"] = significant(abs(halved - total) / max(abs(halved), abs(total)))
+        usual = measure.output_edges(edges, probe, arc, vdd, path)
+        varied = measure.output_edges(edges, check, arc, vdd, path)
+        entry = {"slew_ns": check.slew_ns, "load_pf": check.load_pf, "step_ps": probe.step_ps, "varied_step_ps": check.step_ps,
+                 "window_ns": probe.window_ns, "varied_window_ns": check.window_ns}
+        for name, first, second in zip(("cell_rise", "cell_fall"), usual, varied):
+            change = abs(second.delay - first.delay) / abs(second.delay)
+            entry[name] = {"usual_ns": significant(first.delay * 1e9), "varied_ns": significant(second.delay * 1e9),
+                           "change": significant(change)}
+        for name, first, second in zip(("rise_transition", "fall_transition"), usual, varied):
+            entry[name + "_change"] = significant(abs(second.transition - first.transition) / abs(second.transition))
+            entry[name + "_change_ps"] = significant(abs(second.transition - first.transition) * 1e12)
+        for name, first, second in zip(("rise_energy", "fall_energy"), usual, varied):
+            total, other = sum(first.energies.values()), sum(second.energies.values())
+            entry[name + "_change"] = significant(abs(other - total) / max(abs(other), abs(total)))
         points.append(entry)
     worst = max(max(point["cell_rise"]["change"], point["cell_fall"]["change"]) for point in points)
-    return {"arc": f"{arcs[0].related} to {arcs[0].output} {arcs[0].sense}", "side_state": arcs[0].state(arcs[0].states[0]),
-            "step_ps": step_ps, "tolerance": STEP_TOLERANCE, "largest_change": worst, "points": points}
+    slews = [(point[f"{name}_change"], point[f"{name}_change_ps"]) for point in points for name in ("rise_transition", "fall_transition")]
+    return {"largest_change": worst, "largest_slew_change": slew_excess(slews), "points": points}
+
+
+def step_check(runs, arcs, edges, vdd, path, step_ps):
+    """The first arc at the table's corners at half each run's step, and with twice its settling time."""
+    return {
+        "arc": f"{arcs[0].related} to {arcs[0].output} {arcs[0].sense}", "side_state": arcs[0].state(arcs[0].states[0]),
+        "largest_step_ps": step_ps, "tolerance": STEP_TOLERANCE, "slew_tolerance": SLEW_STEP_TOLERANCE,
+        "slew_floor_ps": SLEW_STEP_FLOOR_PS,
+        "half_step": variations(runs, arcs, edges, vdd, path, "check"),
+        "twice_settling": variations(runs, arcs, edges, vdd, path, "window"),
+    }
+
+
+def slew_excess(changes):
+    """The largest relative change of a slew among those that also move by more than the floor; 0 where none does."""
+    return max((share for share, picoseconds in changes if picoseconds > SLEW_STEP_FLOOR_PS), default=0.0)
+
+
+def judge_step(evidence, where, path):
+    """Refuse a step or a window whose variation moves a delay or a slew past its tolerance."""
+    for key, change in (("half_step", "halving the time step"), ("twice_settling", "doubling the settling time")):
+        found = evidence[key]
+        if found["largest_change"] > STEP_TOLERANCE:
+            raise CharacteriseError(f"{where}: {change} moves a delay by {found['largest_change']:.2%}, "
+                                    f"more than {STEP_TOLERANCE:.1%} ({path})")
+        if found["largest_slew_change"] > SLEW_STEP_TOLERANCE:
+            raise CharacteriseError(f"{where}: {change} moves a slew by {found['largest_slew_change']:.2%}, "
+                                    f"more than {SLEW_STEP_TOLERANCE:.1%} and {SLEW_STEP_FLOOR_PS:g} ps ({path})")
 
 
 def assemble(cell, corner, folder, step_ps, seconds):
@@ -163,11 +197,7 @@ def assemble(cell, corner, folder, step_ps, seconds):
     # Check the step
     evidence = step_check(runs, arcs, edges, vdd, results, step_ps)
     plan.write_json(folder / plan.STEP_CHECK, evidence)
-    if evidence["largest_change"] > STEP_TOLERANCE:
-        raise CharacteriseError(
-            f"{where}: halving the {step_ps:g} ps step moves a delay by {evidence['largest_change']:.2%}, "
-            f"more than {STEP_TOLERANCE:.1%} ({folder / plan.STEP_CHECK})"
-        )
+    judge_step(evidence, where, folder / plan.STEP_CHECK)
 
     # Leakage of every input state
     states = [tuple(state) for state in itertools.product((0, 1), repeat=len(cell.inputs))]
@@ -181,7 +211,12 @@ def assemble(cell, corner, folder, step_ps, seconds):
     entries, charges = [], {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for number, arc in enumerate(arcs):
         mine = [run for run in runs if run.arc == number and run.purpose in ("table", "capacitance")]
-        table_runs = {run.point: run for run in mine if run.purpose == "table"}
+        capacitance = next((run for run in mine if run.purpose == "capacitance"), None)
+        if capacitance is None:
+            raise CharacteriseError(f"{where}: arc {arc.related} to {arc.output} has no chosen runs ({folder / plan.TABLES})")
+        chosen = capacitance.levels
+        table_runs = {run.point: run for run in runs if run.purpose == "probe" and run.arc == number and run.levels == chosen}
+        table_runs.update({run.point: run for run in mine if run.purpose == "table"})
         if len(table_runs) != len(slews) * len(loads):
             raise CharacteriseError(f"{where}: arc {arc.related} to {arc.output} has no full table ({folder / plan.TABLES})")
         values = {key: [[None] * len(loads) for _ in slews] for key in
@@ -211,7 +246,6 @@ def assemble(cell, corner, folder, step_ps, seconds):
             charges[arc.related]["rise"].append(measure.capacitance(first.charge, vdd, True))
             charges[arc.related]["fall"].append(measure.capacitance(second.charge, vdd, False))
 
-        chosen = next(run for run in mine if run.purpose == "table").levels
         side = {pin: level for pin, level in zip(cell.inputs, chosen) if pin != arc.related}
         entries.append({"pin": arc.output, "related_pin": arc.related, "timing_sense": arc.sense, "when": arc.when,
                         "side_state": side, **{key: grid(table) for key, table in values.items()}})

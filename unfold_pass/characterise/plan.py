@@ -12,7 +12,7 @@ PLAN = "plan.json"
 TABLES = "plan_tables.json"
 PROBES = "probes.json"
 STEP_CHECK = "step_check.json"
-PURPOSES = ("probe", "check", "table", "capacitance")
+PURPOSES = ("probe", "check", "window", "table", "capacitance")
 DIGITS = 6
 
 
@@ -56,7 +56,8 @@ def full_levels(arc, state, inputs):
     return tuple(levels.get(pin, 0) for pin in inputs)
 
 
-def make_run(index, purpose, number, arc, state, inputs, outputs, slews, loads, point, rated_pf, step_ps):
+def make_run(index, purpose, number, arc, state, inputs, outputs, slews, loads, point, rated_pf, step_ps, share=1.0, stretch=1.0):
+    """One run; its largest step follows its point under step_ps, times share, and its settling time is stretched."""
     if point is None:
         slew, load = tables.RATED_SLEW_NS, rated_pf
     else:
@@ -64,28 +65,35 @@ def make_run(index, purpose, number, arc, state, inputs, outputs, slews, loads, 
     return Run(
         index=index, purpose=purpose, arc=number, levels=full_levels(arc, state, inputs),
         switch=inputs.index(arc.related), output=outputs.index(arc.output), slew_ns=slew, load_pf=load,
-        step_ps=step_ps, window_ns=tables.window_ns(slew, load, rated_pf), point=point,
+        step_ps=tables.step_ps(slew, load, rated_pf, step_ps) * share, window_ns=tables.window_ns(slew, load, rated_pf, stretch),
+        point=point,
     )
 
 
 def first_runs(arcs, inputs, outputs, slews, loads, rated_pf, step_ps):
-    """Probes of every side state of every arc, and the first arc's corners again at half the step."""
+    """Probes of every side state of every arc, and the first arc's corners again at half the step and twice the settling."""
     runs = []
     for number, arc in enumerate(arcs):
         for state in arc.states:
             for point in tables.PROBES:
                 runs.append(make_run(len(runs), "probe", number, arc, state, inputs, outputs, slews, loads, point, rated_pf, step_ps))
+    first = (0, arcs[0], arcs[0].states[0], inputs, outputs, slews, loads)
     for point in tables.CORNERS:
-        runs.append(make_run(len(runs), "check", 0, arcs[0], arcs[0].states[0], inputs, outputs, slews, loads, point, rated_pf, step_ps / 2))
+        runs.append(make_run(len(runs), "check", *first, point, rated_pf, step_ps, share=0.5))
+    for point in tables.CORNERS:
+        runs.append(make_run(len(runs), "window", *first, point, rated_pf, step_ps, stretch=2.0))
     return runs
 
 
 def chosen_runs(arcs, chosen, inputs, outputs, slews, loads, rated_pf, step_ps, start):
-    """The full table of each arc in its chosen side state, and one edge at the rated point for pin capacitance."""
+    """The table of each arc in its chosen side state, less the points that its probes ran, and one edge at the rated point
+    for pin capacitance."""
     runs = []
     for number, (arc, state) in enumerate(zip(arcs, chosen)):
         for row in range(len(slews)):
             for column in range(len(loads)):
+                if (row, column) in tables.PROBES:
+                    continue
                 runs.append(make_run(start + len(runs), "table", number, arc, state, inputs, outputs, slews, loads, (row, column), rated_pf, step_ps))
         runs.append(make_run(start + len(runs), "capacitance", number, arc, state, inputs, outputs, slews, loads, None, rated_pf, step_ps))
     return runs

@@ -15,8 +15,12 @@ PROBES = ((0, 0), (0, POINTS - 1), (POINTS - 1, 0), (POINTS - 1, POINTS - 1), (P
 CORNERS = PROBES[:4]
 # Time after the input edge for the output and every inner node to settle, in ns:
 # a fixed part and a part per rated load of output capacitance
-SETTLE_NS = 1.0
-SETTLE_PER_RATED_NS = 1.25
+SETTLE_NS = 0.7
+SETTLE_PER_RATED_NS = 0.8
+# Each run's largest time step is a share of the slower of its input ramp and its load's part
+# of the settling time, within a floor and the session's cap
+EDGE_STEPS = 10
+STEP_FLOOR_PS = 2.0
 
 
 def rounded(value):
@@ -42,7 +46,16 @@ def ramp_ns(slew_ns):
     return slew_ns / SLEW_SHARE
 
 
-def window_ns(slew_ns, load_pf, rated_pf):
-    """Length of each edge's window: the input ramp and the settling after it."""
-    return ramp_ns(slew_ns) + SETTLE_NS + SETTLE_PER_RATED_NS * load_pf / rated_pf
+def load_settle_ns(load_pf, rated_pf):
+    return SETTLE_PER_RATED_NS * load_pf / rated_pf
 
+
+def step_ps(slew_ns, load_pf, rated_pf, largest_ps):
+    """Largest time step of a run in ps, at least STEP_FLOOR_PS and at most largest_ps."""
+    edge_ns = max(ramp_ns(slew_ns), load_settle_ns(load_pf, rated_pf))
+    return min(largest_ps, max(STEP_FLOOR_PS, rounded(edge_ns * 1e3 / EDGE_STEPS)))
+
+
+def window_ns(slew_ns, load_pf, rated_pf, stretch=1.0):
+    """Length of each edge's window: the input ramp and the settling after it, that stretched."""
+    return ramp_ns(slew_ns) + stretch * (SETTLE_NS + load_settle_ns(load_pf, rated_pf))

@@ -113,8 +113,10 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Tables | 7 input slews from 0.01 to 1.5 ns by 7 loads from 0.5 fF to about four times the rated load, both geometric |
 | Thresholds | delay at 50% of the supply, slew from 20% to 80%, a straight input ramp whose full swing takes slew / 0.6 |
 | Arcs | from the recipe's function; an input whose sense depends on the others (XOR2_4's inputs, MUX2_4's S) gets one arc for each sense, split by `when` |
-| Side states | every state that an arc's `when` allows is probed at the table's corners and centre, and the full table is run for the slowest; states within 1% of each other count as one |
-| Time step | at most 2 ps: halving it moved no delay by more than 0.18% (`step_check.json` in each run folder) |
+| Side states | every state that an arc's `when` allows is probed at the table's corners and centre, and the rest of the table is run for the slowest, whose probes give those five points; states within 1% of each other count as one |
+| Time step | a tenth of the slower of the input ramp and the load's part of the settling time, between 2 and 4 ps: halving it at the table's corners moved no delay by more than 0.18% and no slew by more than 0.91%, where the characteriser refuses 0.5% and 2% (`step_check.json` in each run folder) |
+| Windows | each edge's input ramp, then 0.7 ns and 0.8 ns for each rated load of output capacitance to settle; an output not within 1% of its rail at the window's end stops the cell, and doubling the settling time at the table's corners moved no delay by more than 0.05% (`step_check.json`) |
+| Solver | ngspice's KLU, about 1.6 times as fast as its default on these netlists, with figures within 0.05% of it |
 | Energy | the integral of voltage times current over the supply and every held input's source, less their leakage and the load's C V squared on the rising output edge; the switching input's source is left out, because the cell that drives it pays for that pin's charge, which the input net's switching power books from the pin capacitance |
 | Pin capacitance | charge over swing at the pin, with the output at its rated load |
 | Leakage | every input state, from the supply and the input sources |
@@ -125,9 +127,9 @@ A second simulation holds the energy to what a block really spends. `tests/test_
 
 | Bench | Real (fJ a cycle) | Booked (fJ a cycle) | Difference |
 |---|---|---|---|
-| INV_8 driven by INV_8 | 119.29 | 119.47 | +0.2% |
-| MUX2_4, S toggling, A0 = 1, A1 = 0 | 149.17 | 149.38 | +0.1% |
-| MUX2_4, S toggling, A0 = 0, A1 = 1 | 164.37 | 173.27 | +5.4% |
+| INV_8 driven by INV_8 | 119.29 | 119.36 | +0.1% |
+| MUX2_4, S toggling, A0 = 1, A1 = 0 | 149.17 | 149.34 | +0.1% |
+| MUX2_4, S toggling, A0 = 0, A1 = 1 | 164.37 | 173.25 | +5.4% |
 
 The last bench misses the test's 5% (`miss:energy:MUX2_4_held_A1`). Its internal energy agrees within 1.0%, but Liberty gives S one pin capacitance, 8.86 fF from the state A0 = 1, A1 = 0, where this state charges 6.55 fF. With the earlier definition, which kept the switching source's energy beyond Q V / 2, the INV_8 bench read 139.73 fJ (+17.1%).
 
@@ -135,10 +137,10 @@ The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated l
 
 | Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From held inputs (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 50 |
-| MUX2_4 | 310.0 | 303.5 | mux2_4: 377.2 / 435.6 | 148.2 | 43.8 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 293 |
-| XOR2_4 | 394.1 | 379.0 | xor2_4: 518.7 / 286.2 | 187.4 | 11.6 | 62.0 | A 11.3, B 6.9 | 494 |
-| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 117.6 | 21.5 | 57.2 | A 4.1, B 14.5 | 171 |
+| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 23 |
+| MUX2_4 | 310.1 | 303.5 | mux2_4: 377.2 / 435.6 | 148.2 | 43.8 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 109 |
+| XOR2_4 | 394.2 | 379.0 | xor2_4: 518.7 / 286.2 | 187.4 | 11.6 | 62.0 | A 11.3, B 6.9 | 148 |
+| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 117.6 | 21.5 | 57.2 | A 4.1, B 14.5 | 60 |
 
 The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their held inputs: at this point MUX2_4's S arc takes 43.8 fJ of its 148.2 fJ from A1, and GDIAND2_4's A arc 21.5 fJ of its 117.6 fJ from B.
 
