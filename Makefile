@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON3 := $(shell command -v python3.11 || command -v python3)
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4 TAP FILL1 FILL4
+CELLS := INV_8 MUX2_4 MUX4_4 XOR2_4 GDIAND2_4 TAP FILL1 FILL4
 BUILD := build
 BLOCK := $(BUILD)/block
 TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -23,7 +23,7 @@ export TIMEFORMAT
 SOURCES := $(filter-out unfold_pass/liberty.py unfold_pass/specify.py,$(wildcard unfold_pass/*.py)) templates/unfold15t.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
-LOGIC_CELLS := INV_8 MUX2_4 XOR2_4 GDIAND2_4
+LOGIC_CELLS := INV_8 MUX2_4 MUX4_4 XOR2_4 GDIAND2_4
 LIBS := $(CORNERS:%=$(BUILD)/lib/unfold15t__%.lib)
 RECIPES := $(LOGIC_CELLS:%=cells/%/recipe.toml)
 JOBS ?=

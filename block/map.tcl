@@ -8,8 +8,14 @@ set techmap [expr {[info exists ::env(BLOCK_TECHMAP)] ? $::env(BLOCK_TECHMAP) : 
 set netlist [expr {[info exists ::env(BLOCK_NETLIST)] ? $::env(BLOCK_NETLIST) : "build/block/shifter.v"}]
 file mkdir [file dirname $netlist]
 
+# four-way selects onto MUX4_4
+# ABC forms no 4:1 mux, so the selects are read as blackboxes
+read_verilog $folder/cells.v
+read_slang --blackboxed-module four_way_select $rtl
+techmap -map $techmap t:four_way_select
+select -assert-min 1 t:MUX4_4
+
 # flat gate synthesis
-read_slang $rtl
 synth -flatten -noabc -top shifter
 
 # gates without dc2
@@ -17,13 +23,17 @@ abc -g AND,XOR,MUX -script {+strash;&get,-n;&fraig,-x;&put;scorr;dretime;strash;
 opt_clean -purge
 
 # cells from techmap
-read_verilog $folder/cells.v
 techmap -map $techmap
 opt_clean -purge
 hierarchy -check -top shifter
 
-# only the four cells
-select -assert-none t:* t:INV_8 %d t:MUX2_4 %d t:XOR2_4 %d t:GDIAND2_4 %d
+# five cells, each used
+set others t:*
+foreach cell {INV_8 MUX2_4 MUX4_4 XOR2_4 GDIAND2_4} {
+    select -assert-min 1 t:$cell
+    lappend others t:$cell %d
+}
+select -assert-none {*}$others
 check -assert
 
 # no constant drivers

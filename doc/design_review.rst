@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26), of the characterisation (R16, R17, R18 and R24) and of the repairs of energy and stale views (R27, R32 and V1 to V6), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26), of the characterisation (R16, R17, R18 and R24), of the repairs of energy and stale views (R27, R32 and V1 to V6), of the characterisation cost (C1) and of the 4:1 mux and the negotiating router (R28 to R30 and N1 to N5), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -430,4 +430,48 @@ Characterisation cost
      - MUX4_4 has 8 arcs over 64 side states, 324 probe runs and 392 table runs a corner. Its schematic alone took 260 CPU s a corner at a 4 ps step, and its RC extraction runs about 2.6 times as long as its schematic, so both corners would have cost over 25 CPU minutes at the 2 ps step, past the 15 minutes that the cell may add to ``.ci/run``. Of that, 51% fell on the probes and table points at four times the rated load, with 6 ns of settling at a 2 ps step.
      - The sessions use ngspice's KLU solver (about 1.6 times as fast on the RC netlists, figures within 0.05%). Each run's largest step is a tenth of the slower of its input ramp and its load's part of the settling time, between 2 and 4 ps, and each window settles for 0.7 ns and 0.8 ns per rated load instead of 1.0 and 1.25 ns. The table of the chosen state reuses the five points that its probes already ran. A fixed 4 ps step was tried first and refused by the halving check on INV_8 (0.69% at 10 ps and 0.5 fF), and a cap of 8 ps on XOR2_4 (a slew moved 2.9%). The table, the states and the step check are unchanged. The check also halves the slews now (2% and 0.5 ps) and doubles the settling time at the corners (0.5% and 2%).
      - ``step_check.json`` of every run folder (halving moved no delay by more than 0.18% and no slew by more than 0.91%, doubling the settling time no delay by more than 0.05%); the new tables lie within 0.3% in delay, 0.44 ps in slew and 0.42 fJ in energy of the earlier ones; ``make lib`` took 340 CPU s for the four cells against 1008 s; ``tests/test_characterise.py`` (each tolerance just past, the step rule and the stretched window).
+
+The 4:1 mux and the negotiating router
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R28
+     - A levels bench of MUX4_4 with every single-input change from every settled vector is 384 steps. At the 50 ns steps of the other cells' benches and 18 CPU s a simulated microsecond, its eight corner and temperature points would take at least 48 CPU minutes.
+     - ``benches/levels_MUX4_4.sp``, written by ``benches/levels_MUX4_4.py``, walks an Euler circuit of the six-input cube in steps of 4 ns: the input's 50% point, the 2.0 ns settle row, 0.9 ns to spare and 1 ns where the static current is read, so an output still moving at a step's end fails its level. Its largest time step, 40 ps, was set by halving it at the eight points (no figure moved by more than 0.42% of its limit). One run took 9 to 13 CPU s on the schematic.
+     - ``tests/test_benches.py`` (the walk covers each change of each vector once, ideal stand-ins against the hand calculation, a stuck output, a leaky one, an inverted select); signoff ``spec`` rows ``level_``, ``settle_`` and ``static_MUX4_4``; ``.ci/run``'s CPU line.
+   * - R29
+     - A new cell's ``logic`` item left in ``signoff/pending`` would stop the ``mux2_swap`` fault from being caught, since signoff judges a fault only in a check whose clean run has no error item.
+     - MUX4_4 joined ``[library] cells`` only after its ``drc``, ``lvs``, ``lef`` and ``logic`` items passed.
+     - signoff ``faults`` (``mux2_swap`` still caught by ``logic:MUX2_4``).
+   * - R30
+     - ``muxcover -mux4`` after ABC forms no 4:1 mux from the shifter's two-input stages, or replaces every MUX2.
+     - The RTL writes the low two bits of the shift amount as eight behavioural 4-way selects (``four_way_select``). ``block/map.tcl`` reads them as blackboxes and maps them onto MUX4_4 before synthesis and ABC, and fails when any of the five logic cells is missing from the mapped netlist. The block maps to 8 MUX4_4, 8 MUX2_4, 8 XOR2_4, 7 GDIAND2_4 and 1 INV_8.
+     - ``tests/test_block_map.py`` (exactly the five cells, no constant, the miter proof, swapped selects refuted, a techmap without the select rule names MUX4_4); ``make block`` (proof and every vector); signoff ``routed``.
+   * - N1
+     - The router that routed one net at a time gave up on four study netlists (``mux2_tg``, ``mux4_tg``, ``xnor2_cpl``, ``xor2_cpl``) and on every random transmission-gate 4:1 mux of a review draw, and XOR2_4 took 82 of its 100 rip-ups.
+     - The router negotiates as PathFinder does: every net is routed in each pass, and a shared point costs more through a present factor (2, growing 1.2 times a pass to 100) and a history term (1 a pass, 95% kept). It stops when no point is shared, or after 400 passes with the nets and the point. ``unfold_pass/route_grid.py`` holds the grid and its costs, ``route_search.py`` the search and ``route_cleanup.py`` the via and notch rules, and ``route.py`` the passes and the checker. The library cells route in 1, 4, 7 and 9 passes, MUX4_4 in 272, and ``xor2_cpl`` in 45. ``mux2_tg``, ``mux4_tg`` and ``xnor2_cpl`` stay listed misses since N5.
+     - ``tests/test_route.py`` (one pass, a congested case of three passes, a pass limit one short fails and at the count routes, the same routes in two net orders and two hash seeds); ``tests/test_draw.py`` (every library and study cell, ``mux4_tg`` a listed miss); signoff ``drc``, ``lvs``, ``lef`` and ``abutment``.
+   * - N2
+     - The Euler placer gave ``mux4_tg``, ``mux2_tg_4`` and MUX4_4 other placements under other values of ``PYTHONHASHSEED``, because networkx's subgraph views walk a small node set in its hash order. MUX4_4 routed under two seeds of six.
+     - The placer builds each row's graph and each component as a new graph in the netlist's order. The library cells' placements are unchanged.
+     - ``tests/test_place.py`` (the same placements under three hash seeds).
+   * - N3
+     - With its Euler placement (15 breaks), MUX4_4's routing still shared a point after 100 passes.
+     - A recipe may name its placer. MUX4_4 names the exact placer, whose 14 breaks route in 272 passes since N5.
+     - ``tests/test_repairs.py`` (an unknown placer refused, MUX4_4's recipe read); ``unfold-pass build MUX4_4``.
+   * - N4
+     - Yosys refused MUX4_4's model: a specify condition written as ``((~A0 & A1) & ~S1) | ((~A2 & A3) & S1)`` stops its parser at the parenthesis, and ``make block`` failed in the proof.
+     - Conditions and ``sdf_cond`` are written with parentheses only where Verilog's binding needs them (``~A0 & A1 & ~S1 | ~A2 & A3 & S1``).
+     - ``tests/test_function.py`` (the forms against the expression's truth table, and Yosys reading such a condition); ``make block``.
+   * - N5
+     - The first routed block with MUX4_4 stopped in OpenROAD's detailed router with "No access point for radix_four[0].select/S1 (MUX4_4)": the cell's own met1 straps ran over or beside every track crossing of S1's li1, within 0.14 um of the via pad that the block router puts there.
+     - No met1 may take a pin's reserved landing or the grid points on either side of it. The pass limit went from 100 to 400, because MUX4_4 then routes in 272 passes. ``mux2_tg`` and ``xnor2_cpl``, which routed without the rule, end their 400 passes sharing a point and are listed as misses.
+     - ``make block`` and signoff ``routed`` (8 MUX4_4 in the block); ``tests/test_draw.py`` (every library cell, the study misses listed).
 

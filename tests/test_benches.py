@@ -188,7 +188,7 @@ def test_stuck_output_fails_levels(tmp_path):
 # Missing cell fails every bench
 @pytest.mark.parametrize(
     "bench",
-    [f"{kind}_{cell}" for cell in ("INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4") for kind in ("skew", "levels")],
+    [f"{kind}_{cell}" for cell in ("INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4") for kind in ("skew", "levels")],
 )
 def test_missing_cell_fails(tmp_path, bench):
     cell = bench.split("_", 1)[1]
@@ -209,25 +209,34 @@ def test_buffer_fails_skew(tmp_path):
 # line, so that its arcs differ from the others'.
 CELL_LOAD = 80e-15
 LATE = 100e-12
-STEP = 50e-9
 CELLS = {
     "MUX2_4": {
         "function": lambda bits: bits["a1"] if bits["s"] else bits["a0"],
         "inputs": ("a0", "a1", "s"),
         "late": "s",
         "arcs": ("a0", "a1", "s", "s"),
+        "step_ns": 50,
+    },
+    "MUX4_4": {
+        "function": lambda bits: (bits["a3"] if bits["s0"] else bits["a2"]) if bits["s1"] else (bits["a1"] if bits["s0"] else bits["a0"]),
+        "inputs": ("a0", "a1", "a2", "a3", "s0", "s1"),
+        "late": "s1",
+        "arcs": ("a0", "a1", "a2", "a3", "s0", "s0", "s0", "s0", "s1", "s1", "s1", "s1"),
+        "step_ns": 4,
     },
     "XOR2_4": {
         "function": lambda bits: bits["a"] ^ bits["b"],
         "inputs": ("a", "b"),
         "late": "b",
         "arcs": ("a", "a", "b", "b"),
+        "step_ns": 50,
     },
     "GDIAND2_4": {
         "function": lambda bits: bits["a"] & bits["b"],
         "inputs": ("a", "b"),
         "late": "b",
         "arcs": ("a", "b"),
+        "step_ns": 50,
     },
 }
 OHMS = {"slow_rise": (2e3, 1e3), "slow_fall": (1e3, 2e3)}
@@ -339,7 +348,8 @@ def test_stuck_multi(tmp_path, cell):
     assert result.returncode == 0, result.stdout + result.stderr
     _, expected = walk(cell)
     assert figures["level_pct"] == [pytest.approx(100 * high, abs=0.01) for high in expected]
-    assert all(settle > 49 for settle, high in zip(figures["settle_ns"], expected) if high)
+    step_ns = CELLS[cell]["step_ns"]
+    assert all(settle > step_ns - 0.1 for settle, high in zip(figures["settle_ns"], expected) if high)
 
 
 # Wrong sense fails the skew bench
@@ -347,6 +357,13 @@ def test_xnor_fails_skew(tmp_path):
     result, figures = run_bench(tmp_path, "skew_XOR2_4", CASES / "inverted_XOR2_4.cdl")
     assert result.returncode != 0
     assert "Error: X does not follow a in arc 0" in result.stdout
+    assert "ratio" not in figures
+
+
+def test_inverted_select_fails_skew(tmp_path):
+    result, figures = run_bench(tmp_path, "skew_MUX4_4", CASES / "inverted_MUX4_4.cdl")
+    assert result.returncode != 0
+    assert "Error: X does not follow a0 in arc 0" in result.stdout
     assert "ratio" not in figures
 
 

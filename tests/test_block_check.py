@@ -51,7 +51,7 @@ def mapped(tmp_path_factory):
 def test_models_cover_every_cell():
     names = sorted(path.stem for path in MODELS)
     print(f"models: {names}")
-    assert names == sorted(["INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"])
+    assert names == sorted(["INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"])
     assert "assign Y = A;" in (CASES / "INV_8_buffer.v").read_text()
 
 
@@ -59,7 +59,7 @@ def test_proof_passes(mapped):
     result, log = prove(mapped, MODELS)
     print(log.strip())
     assert result.returncode == 0, log
-    assert "proof: 9 of 9 equivalence cells proven" in log
+    assert "proof: 28 of 28 equivalence cells proven" in log
 
 
 def test_proof_refutes_buffer_inverter(mapped):
@@ -67,7 +67,7 @@ def test_proof_refutes_buffer_inverter(mapped):
     print(log.strip())
     assert result.returncode != 0
     assert "proof: FAILED" in log
-    assert "of 9 equivalence cells proven" not in log
+    assert "of 28 equivalence cells proven" not in log
 
 
 def test_simulation_passes(mapped, tmp_path):

@@ -19,9 +19,11 @@ def logic_cells():
     return [name for name in listed if (ROOT / "cells" / name / "recipe.toml").is_file()]
 
 
-CELLS = logic_cells()
+CELLS = sorted(logic_cells())
+MODELS = [CASES / "cell_models.v", ROOT / "verilog" / "MUX4_4.v"]
 INSTANCE = re.compile(r"^[ \t]+([A-Za-z_][\w$]*)\s+\\?\S+[ \t]*\($", re.M)
 LITERAL = re.compile(r"\d*'[sS]?[bBoOdDhH]")
+MISSING = re.compile(r"Assertion failed: selection contains 0 elements, less than the minimum number 1: t:(\w+)")
 
 
 def cell_types(netlist):
@@ -31,6 +33,12 @@ def cell_types(netlist):
 def missing_cells(netlist, cells):
     used = cell_types(netlist)
     return [cell for cell in cells if cell not in used]
+
+
+def missing_in_log(log):
+    """Cell that the map script found missing, from its failed assertion."""
+    found = MISSING.search(log)
+    return found and found.group(1)
 
 
 def run_map(folder, rtl=None, techmap=None):
@@ -81,31 +89,42 @@ def test_every_cell_and_no_constant(mapped):
     types = cell_types(netlist)
     print(f"cell types: {sorted(types)}")
     assert missing_cells(netlist, CELLS) == []
-    assert types <= set(CELLS)
+    assert types == set(CELLS)
     assert not LITERAL.search(netlist), "constant in netlist"
     assert not LITERAL.search(RTL.read_text()), "constant in RTL"
 
 
 def test_mapping_equals_rtl(mapped, tmp_path):
+    def load(models):
+        return [
+            f"read_slang {RTL}",
+            "rename shifter gold",
+            f"read_verilog {mapped} {' '.join(map(str, models))}",
+            "rename shifter gate",
+        ]
+
     # gold and gate
-    load = [
-        f"read_slang {RTL}",
-        "rename shifter gold",
-        f"read_verilog {mapped} {CASES / 'cell_models.v'}",
-        "rename shifter gate",
-    ]
-    holds, log = prove(load + miter_commands("gold", "gate"))
+    holds, log = prove(load(MODELS) + miter_commands("gold", "gate"))
     print("mapped netlist against RTL: " + ("proved" if holds else "failed"))
     assert holds, log
 
-    # swapped mux refuted
-    models = (CASES / "cell_models.v").read_text().replace("S ? A1 : A0", "S ? A0 : A1")
-    swapped = tmp_path / "swapped_models.v"
-    swapped.write_text(models)
-    load[2] = f"read_verilog {mapped} {swapped}"
-    holds, _ = prove(load + miter_commands("gold", "gate"))
-    print("swapped mux model: " + ("proved" if holds else "refuted"))
-    assert not holds
+    # swapped selects refuted
+    swaps = {
+        "cell_models.v": ("S ? A1 : A0", "S ? A0 : A1"),
+        "MUX4_4.v": ("S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)", "S0 ? (S1 ? A3 : A2) : (S1 ? A1 : A0)"),
+    }
+    for name, (old, new) in swaps.items():
+        models = []
+        for path in MODELS:
+            if path.name == name:
+                text = path.read_text()
+                assert old in text
+                path = tmp_path / f"swapped_{name}"
+                path.write_text(text.replace(old, new))
+            models.append(path)
+        holds, _ = prove(load(models) + miter_commands("gold", "gate"))
+        print(f"swapped select in {name}: " + ("proved" if holds else "refuted"))
+        assert not holds
 
 
 def test_rtl_equals_reference():
@@ -120,14 +139,25 @@ def test_rtl_equals_reference():
 
 def test_techmap_without_and_fails(tmp_path):
     result, _ = run_map(tmp_path, techmap=CASES / "techmap_no_and.v")
-    print(f"techmap without AND: exit {result.returncode}")
+    log = result.stdout + result.stderr
+    print(f"techmap without AND: exit {result.returncode}, missing {missing_in_log(log)}")
     assert result.returncode != 0
-    assert "Assertion failed" in result.stdout + result.stderr
+    assert missing_in_log(log) == "GDIAND2_4", log
+
+
+def test_techmap_without_select_lacks_mux4(tmp_path):
+    result, netlist = run_map(tmp_path, techmap=CASES / "techmap_no_select.v")
+    log = result.stdout + result.stderr
+    print(f"techmap without four-way select: exit {result.returncode}, missing {missing_in_log(log)}")
+    assert result.returncode != 0
+    assert missing_in_log(log) == "MUX4_4", log
+    assert not netlist.exists()
 
 
 def test_rotate_only_lacks_and(tmp_path):
     result, netlist = run_map(tmp_path, rtl=CASES / "rotate_only.sv")
-    assert result.returncode == 0, result.stdout + result.stderr
-    missing = missing_cells(netlist.read_text(), CELLS)
-    print(f"rotate only: missing {missing}")
-    assert missing == ["GDIAND2_4"]
+    log = result.stdout + result.stderr
+    print(f"rotate only: exit {result.returncode}, missing {missing_in_log(log)}")
+    assert result.returncode != 0
+    assert missing_in_log(log) == "GDIAND2_4", log
+    assert not netlist.exists()

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"]
+CELLS = ["INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"]
 OLD, BUILT = 1_000_000_000, 1_100_000_000
 DOWNSTREAM = ["proof.log", "6_final.odb", "6_final.gds", "6_final.def", "6_final.v", "simulation.log"]
 

@@ -152,13 +152,33 @@ def test_pins_on_track_crossings(rules, name):
         assert all(box[0] >= rules.side_margin and box[2] <= width - rules.side_margin for box in inside)
 
 
+# Room for the block router's via on every pin
+@pytest.mark.parametrize("name", library_cells())
+def test_pins_reachable_by_a_via(rules, name, monkeypatch):
+    found = []
+    original = draw.route_cell
+
+    def kept(*args, **keywords):
+        result = original(*args, **keywords)
+        found.append(result)
+        return result
+
+    monkeypatch.setattr(draw, "route_cell", kept)
+    build.draw(name, rules, ROOT / "cells")
+    routes, reserved, _ = found[-1]
+    for pin, (i, j, _) in sorted(reserved.items()):
+        row = {(i - 1, j), (i, j), (i + 1, j)}
+        others = sorted(net for net, path in routes.nets.items() if net != pin and path.m1 & row)
+        print(f"{name} {pin}: landing ({i}, {j}), met1 of other nets on its row: {others}")
+        assert not others, f"{name}: met1 of {', '.join(others)} lies where the block router's via on {pin} needs room"
+
+
 # Study netlists with a recipe, drawn and routed without Magic
 STUDY = ROOT / "tests" / "cases" / "placement"
 UNROUTED = {
     "mux2_tg": "miss:router:mux2_tg",
     "mux4_tg": "miss:router:mux4_tg",
     "xnor2_cpl": "miss:router:xnor2_cpl",
-    "xor2_cpl": "miss:router:xor2_cpl",
 }
 
 
@@ -168,16 +188,39 @@ def study_cells():
         name = recipe.parent.name
         marks = []
         if name in UNROUTED:
-            reason = f"the router runs out of rip-ups on this netlist ({UNROUTED[name]})"
+            reason = f"the router's nets still share points at its pass limit on this netlist ({UNROUTED[name]})"
             marks.append(pytest.mark.xfail(strict=True, reason=reason))
         cases.append(pytest.param(name, marks=marks))
     return cases
 
 
+def routed(monkeypatch):
+    """Passes of each route the drawing asks for, as they are taken."""
+    passes = []
+    original = route.route
+
+    def counted(*args, **keywords):
+        routes = original(*args, **keywords)
+        passes.append(routes.passes)
+        return routes
+
+    monkeypatch.setattr(route, "route", counted)
+    return passes
+
+
 @pytest.mark.parametrize("name", study_cells())
-def test_study_cell_routes(rules, name):
+def test_study_cell_routes(rules, name, monkeypatch):
+    passes = routed(monkeypatch)
     cell, ports = build.draw(name, rules, STUDY)
-    print(f"{name}: {cell.bbox[2] // rules.site_width} sites, {len(cell.rects)} shapes")
+    print(f"{name}: {cell.bbox[2] // rules.site_width} sites, {len(cell.rects)} shapes, routed in {passes[0]} passes")
+    assert {label.text for label in cell.labels} >= {port for port, _, _ in ports}
+
+
+# A transmission-gate 4:1 mux of a review draw, which the router with rip-ups refused
+def test_random_mux4_routes(rules, monkeypatch):
+    passes = routed(monkeypatch)
+    cell, ports = build.draw("MUX4_TG_RANDOM", rules, ROOT / "tests" / "cases" / "routing")
+    print(f"MUX4_TG_RANDOM: {cell.bbox[2] // rules.site_width} sites, routed in {passes[0]} passes")
     assert {label.text for label in cell.labels} >= {port for port, _, _ in ports}
 
 

@@ -134,3 +134,30 @@ def test_cells_without_logic_have_empty_models(rules, name):
 def test_every_library_recipe_states_its_function():
     for recipe in sorted((ROOT / "cells").glob("*/recipe.toml")):
         assert read_recipe(recipe).function, recipe
+
+
+# Conditions with the fewest parentheses
+@pytest.mark.parametrize("text, inputs, expected", [
+    ("!A0&A1&!S1|!A2&A3&S1", ["A0", "A1", "A2", "A3", "S1"], "~A0 & A1 & ~S1 | ~A2 & A3 & S1"),
+    ("(A|B)&C", ["A", "B", "C"], "(A | B) & C"),
+    ("A^(B&C)", ["A", "B", "C"], "A ^ B & C"),
+    ("(A^B)&C", ["A", "B", "C"], "(A ^ B) & C"),
+    ("!(A&B)", ["A", "B"], "~(A & B)"),
+    ("S1 ? (S0 ? A : B) : C", ["S1", "S0", "A", "B", "C"], "S1 ? (S0 ? A : B) : C"),
+])
+def test_flat_condition(text, inputs, expected):
+    node = function.parse(f"Y = {text}", inputs, ["Y"])["Y"]
+    assert function.flat(node) == expected
+    assert all(function.parse(f"Y = {expected.replace('~', '!')}", inputs, ["Y"])["Y"].evaluate(values) == node.evaluate(values)
+               for values in (dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))))
+
+
+def test_yosys_reads_a_flat_specify_condition(tmp_path):
+    condition = function.flat(function.parse("Y = !A0&A1&!S1|!A2&A3&S1", ["A0", "A1", "A2", "A3", "S1"], ["Y"])["Y"])
+    model = tmp_path / "model.v"
+    model.write_text("module M (A0, A1, A2, A3, S0, S1, X);\n  input A0, A1, A2, A3, S0, S1;\n  output X;\n"
+                     "  assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);\n"
+                     f"  specify\n    if ({condition}) (S0 => X) = (0.387, 0.378);\n  endspecify\nendmodule\n")
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog {model}"], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0

@@ -43,10 +43,10 @@ def parsed(library):
 
 @pytest.fixture(scope="module")
 def models(library, tmp_path_factory):
-    """The committed models, rewritten once with the fixture library's delays."""
+    """The committed models of the fixture library's cells, rewritten once with its delays."""
     folder = tmp_path_factory.mktemp("verilog")
-    for path in (ROOT / "verilog").glob("*.v"):
-        shutil.copy(path, folder)
+    for name in CELLS:
+        shutil.copy(ROOT / "verilog" / f"{name}.v", folder)
     print(f"rewriting the models in {folder}")
     assert specify.main(["--lib", str(library), "--verilog", str(folder), "--cells", str(ROOT / "cells")]) == 0
     return folder

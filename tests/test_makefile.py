@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["INV_8", "MUX2_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"]
+CELLS = ["INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4", "TAP", "FILL1", "FILL4"]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 OLD, BUILT, NEW = 1_000_000_000, 1_100_000_000, 1_200_000_000
 

@@ -268,3 +268,28 @@ def test_study_subset(rules, name):
     assert result.problem is None
     assert result.euler >= result.exact
     assert result.exact == SUBSET[name]
+
+
+# Same placement under every hash seed
+PLACEMENT_TEXT = """\
+import sys
+from pathlib import Path
+from unfold_pass import netlist, place, template
+rules = template.load()
+for folder in map(Path, sys.argv[1:]):
+    name = next(folder.glob("*.cdl")).stem
+    cell = netlist.read_cell(folder / f"{name}.cdl", name, rules)
+    placement, breaks = place.place_cell(cell, netlist.read_recipe(folder / "recipe.toml"), rules)
+    print(name, breaks, placement)
+"""
+
+
+def test_placement_ignores_hash_seed():
+    folders = [str(CASES / "mux4_tg"), str(CASES / "mux2_tg_4"), str(ROOT / "cells" / "MUX4_4")]
+    found = []
+    for seed in ("0", "1", "2"):
+        result = subprocess.run([sys.executable, "-c", PLACEMENT_TEXT, *folders], capture_output=True, text=True,
+                                env={"PYTHONHASHSEED": seed, "PATH": "/usr/bin:/bin"}, check=True)
+        print(f"seed {seed}: " + " ".join(line.split()[0] + " " + line.split()[1] for line in result.stdout.splitlines()))
+        found.append(result.stdout)
+    assert found[0] == found[1] == found[2]

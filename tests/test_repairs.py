@@ -118,6 +118,16 @@ def test_load_at_table_first_refused():
     assert read_recipe(CASES / "recipes" / "load_above_table_first.toml").rated_load_ff == 0.51
 
 
+def test_unknown_placer_refused():
+    path = CASES / "recipes" / "placer_unknown.toml"
+    with pytest.raises(NetlistError, match="placer 'annealing' is not one of euler, exact") as caught:
+        read_recipe(path)
+    print(caught.value)
+    assert str(path) in str(caught.value)
+    assert read_recipe(ROOT / "cells" / "MUX4_4" / "recipe.toml").placer == "exact"
+    assert read_recipe(ROOT / "cells" / "MUX2_4" / "recipe.toml").placer == "euler"
+
+
 def test_largest_finite_load_kept():
     assert read_recipe(CASES / "recipes" / "load_largest.toml").rated_load_ff == 1.7e308
 

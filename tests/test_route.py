@@ -105,20 +105,21 @@ def digest():
     """Text of the cell-sized case's routes, to compare across processes."""
     grid, blocked, nets = cell_case()
     routes = route.route(grid, blocked, nets)
-    lines = [f"order {routes.order} ripups {routes.ripups}"]
+    lines = [f"passes {routes.passes}"]
     for name, path in routes.nets.items():
         lines.append(f"{name} {sorted(path.li)} {sorted(path.li_edges)} {sorted(path.m1)} {sorted(path.m1_edges)} {sorted(path.vias)}")
     return "\n".join(lines)
 
 
-def test_route_matches_hand_drawing():
+def test_route_matches_hand_drawing_in_one_pass():
+    # B's detour (8 steps) costs less than crossing A at the first pass's price (4 steps and 3 spots at 2)
     routes = route.route(DETOUR_GRID, DETOUR_BLOCKED, DETOUR_NETS)
     expected = drawn(DETOUR_DRAWING)
     for name in ("A", "B"):
         print(f"{name}: {len(routes.nets[name].li)} li points, {len(routes.nets[name].li_edges)} li edges")
+    print(f"{routes.passes} pass")
     assert routes.nets == expected.nets
-    assert routes.order == ("A", "B")
-    assert routes.ripups == 0
+    assert routes.passes == 1
 
 
 def test_unroutable_net_is_named():
@@ -136,29 +137,30 @@ def test_unroutable_net_is_named():
 def test_shorter_span_first_in_both_orders():
     forward = route.route(DETOUR_GRID, DETOUR_BLOCKED, {"A": DETOUR_NETS["A"], "B": DETOUR_NETS["B"]})
     backward = route.route(DETOUR_GRID, DETOUR_BLOCKED, {"B": DETOUR_NETS["B"], "A": DETOUR_NETS["A"]})
-    print(f"spans A {route.span(DETOUR_NETS['A'])}, B {route.span(DETOUR_NETS['B'])}, order {forward.order} and {backward.order}")
-    assert forward.order == backward.order == ("A", "B")
+    print(f"spans A {route.span(DETOUR_NETS['A'])}, B {route.span(DETOUR_NETS['B'])}, {forward.passes} and {backward.passes} passes")
+    assert not forward.nets["A"].m1 and forward.nets["B"].li_edges >= {((1, 3), (2, 3)), ((4, 3), (5, 3))}
     assert forward == backward
 
 
-def test_equal_spans_go_by_name():
+def test_equal_spans_route_alike_under_either_name():
+    # The names set the order within a pass, and the negotiation straps the horizontal net under either order
     grid = Grid(5, 5)
     vertical = terminals((2, 0), (2, 4))
     horizontal = terminals((0, 2), (4, 2))
+    found = []
     for first, second in (("P", "Q"), ("Q", "P")):
         routes = route.route(grid, {}, {first: vertical, second: horizontal})
-        straight = min(first, second)
-        strapped = max(first, second)
-        print(f"vertical {first}, horizontal {second}: order {routes.order}, {strapped} strapped")
-        assert routes.order == (straight, strapped)
-        assert not routes.nets[straight].vias
-        assert len(routes.nets[strapped].vias) == 2
+        print(f"vertical {first}, horizontal {second}: {routes.passes} passes, {second} strapped")
+        assert not routes.nets[first].vias
+        assert len(routes.nets[second].vias) == 2
+        found.append((routes.nets[first], routes.nets[second], routes.passes))
+    assert found[0] == found[1]
 
 
 def test_crossing_gets_one_strap():
     routes = route.route(CROSS_GRID, {}, CROSS_NETS)
     crossing = routes.nets["B"]
-    print(f"B: m1 {sorted(crossing.m1)}, vias {sorted(crossing.vias)}")
+    print(f"B: m1 {sorted(crossing.m1)}, vias {sorted(crossing.vias)}, {routes.passes} passes")
     assert routes.nets["A"].m1 == frozenset()
     assert crossing.vias == {(1, 2), (5, 2)}
     assert crossing.m1 == {(i, 2) for i in range(1, 6)}
@@ -244,18 +246,28 @@ def test_terminal_order_does_not_matter():
     route.check(first, grid, {}, {"A": terminals(*points)})
 
 
-def test_ripup_succeeds_within_count():
+def test_congested_case_takes_three_passes():
+    # B has no way round A, so A shares until the present factor and history make its strap (12) the cheaper
     routes = route.route(CHANNEL_GRID, CHANNEL_BLOCKED, CHANNEL_NETS)
-    print(f"order {routes.order}, {routes.ripups} rip-ups, A vias {sorted(routes.nets['A'].vias)}")
-    assert routes.ripups == 1
-    assert routes.order == ("B", "A")
+    print(f"{routes.passes} passes, A vias {sorted(routes.nets['A'].vias)}")
+    assert routes.passes == 3
     assert routes.nets["A"].vias == {(3, 0), (3, 2)}
     assert routes.nets["B"].li_edges == {((i, 1), (i + 1, 1)) for i in range(6)}
 
 
-def test_ripup_count_of_zero_fails():
-    with pytest.raises(RouteError, match=r"^GDIAND2_4: net B cannot be routed within 0 rip-ups$") as caught:
-        route.route(CHANNEL_GRID, CHANNEL_BLOCKED, CHANNEL_NETS, cell="GDIAND2_4", ripup_limit=0)
+def test_pass_limit_just_past():
+    with pytest.raises(RouteError, match=r"^GDIAND2_4: nets A and B still share li point \(2, 1\) after 2 passes$") as caught:
+        route.route(CHANNEL_GRID, CHANNEL_BLOCKED, CHANNEL_NETS, cell="GDIAND2_4", pass_limit=2)
+    print(caught.value)
+    routes = route.route(CHANNEL_GRID, CHANNEL_BLOCKED, CHANNEL_NETS, cell="GDIAND2_4", pass_limit=3)
+    print(f"limit 3: routed in {routes.passes} passes")
+    assert routes.passes == 3
+
+
+@pytest.mark.parametrize("limit", [0, -1, 2.0, None])
+def test_pass_limit_must_be_a_count(limit):
+    with pytest.raises(RouteError, match=r"^XOR2_4: the pass limit .* is not a whole number of at least 1$") as caught:
+        route.route(CHANNEL_GRID, CHANNEL_BLOCKED, CHANNEL_NETS, cell="XOR2_4", pass_limit=limit)
     print(caught.value)
 
 
@@ -266,7 +278,7 @@ def test_cell_sized_case_routes(seed):
     routes = route.route(grid, blocked, nets)
     elapsed = time.perf_counter() - start
     vias = sum(len(path.vias) for path in routes.nets.values())
-    print(f"seed {seed}: {len(nets)} nets on {grid.columns} by {grid.rows}, {routes.ripups} rip-ups, {vias} vias, {elapsed:.2f} s")
+    print(f"seed {seed}: {len(nets)} nets on {grid.columns} by {grid.rows}, {routes.passes} passes, {vias} vias, {elapsed:.2f} s")
     route.check(routes, grid, blocked, nets)
 
 
@@ -274,9 +286,20 @@ def test_same_input_same_routes():
     grid, blocked, nets = cell_case()
     first = route.route(grid, blocked, nets)
     second = route.route(grid, blocked, nets)
-    print(f"{first.ripups} rip-ups, order {' '.join(first.order)}")
-    assert first.ripups > 0
+    print(f"{first.passes} passes")
+    assert first.passes > 1
     assert first == second
+
+
+def test_same_routes_in_other_dict_orders():
+    grid, blocked, nets = cell_case()
+    forward = route.route(grid, blocked, nets)
+    backward = route.route(grid, blocked, dict(reversed(list(nets.items()))))
+    shuffled = list(nets.items())
+    random.Random(7).shuffle(shuffled)
+    mixed = route.route(grid, blocked, dict(shuffled))
+    print(f"{forward.passes}, {backward.passes} and {mixed.passes} passes")
+    assert forward == backward == mixed
 
 
 def test_same_routes_under_other_hash_seeds():

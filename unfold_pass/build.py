@@ -71,8 +71,8 @@ def draw(name, template, cells):
     recipe = netlist.read_recipe(recipe_path)
     netlist.check_recipe(recipe, subckt, template)
 
-    # Fold, place along Euler trails and route
-    placement, _ = place.place_cell(subckt, recipe, template, placer="euler")
+    # Fold, place with the recipe's placer and route
+    placement, _ = place.place_cell(subckt, recipe, template, placer=recipe.placer)
     cell = draw_cell(template, name, placement, subckt.ports)
     return cell, ports(subckt, recipe)
 

@@ -511,6 +511,11 @@ def route_cell(template, name, geometry, shapes, nets, pins=(), wide=False):
                 owner[point] = pin
                 blocked["li"].discard(point)
 
+            # Keep met1 off the landing's row, where the block router's via pad reaches 0.145 um each side
+            for point in [(i, j), *route.offsets((i, j), route.SIDES)]:
+                if 0 <= point[0] < columns and 0 <= point[1] < rows:
+                    blocked["m1"].add(point)
+
     problem = {net: route.Net(terminals[net], owned[net]) for net in sorted(nets)}
     return route.route(grid, blocked, problem, cell=name), reserved, ties
 

@@ -169,6 +169,28 @@ def model(name, ports, directions, function, source):
     return "\n".join(lines) + "\n"
 
 
+# Verilog's binding of the operators, loosest first
+BINDING = {"select": 0, "or": 1, "xor": 2, "and": 3, "not": 4, "pin": 5, "constant": 5}
+
+
+def flat(node):
+    """Verilog text with parentheses only where binding needs them, as specify conditions must be for Yosys."""
+    if node.kind in ("pin", "constant"):
+        return node.verilog()
+    if node.kind == "not":
+        return "~" + wrapped(node.operands[0], BINDING["not"])
+    if node.kind == "select":
+        condition, high, low = (wrapped(operand, 1) for operand in node.operands)
+        return f"{condition} ? {high} : {low}"
+    operator = {"and": "&", "or": "|", "xor": "^"}[node.kind]
+    return f" {operator} ".join(wrapped(operand, BINDING[node.kind]) for operand in node.operands)
+
+
+def wrapped(node, binding):
+    text = flat(node)
+    return text if BINDING[node.kind] >= binding else f"({text})"
+
+
 def bare(node):
     """Verilog text of an expression without its outer parentheses."""
     text = node.verilog()

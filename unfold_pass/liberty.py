@@ -43,7 +43,7 @@ def condition(when, inputs, where):
     unknown = sorted(node.pins() - set(inputs))
     if unknown:
         raise LibertyError(f"{where}: {when!r} names {', '.join(unknown)}, which is not an input pin")
-    return function.bare(node)
+    return function.flat(node)
 
 
 def read_lef(name, folders):

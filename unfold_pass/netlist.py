@@ -29,7 +29,9 @@ IGNORED_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
 
 RECIPE_KEYS = ("drive", "rated_load_ff", "pins", "pair", "restoring")
 # A recipe without a function gives a cell with no Verilog model
-OPTIONAL_KEYS = ("function",)
+OPTIONAL_KEYS = ("function", "placer")
+# Placers that a recipe may name
+PLACERS = ("euler", "exact")
 
 
 class NetlistError(UnfoldError):
@@ -81,6 +83,7 @@ class Recipe:
     source: str = dataclasses.field(default="recipe", compare=False)
     function: str | None = None
     function_line: int = dataclasses.field(default=0, compare=False)
+    placer: str = "euler"
 
 
 def statements(text, source):
@@ -400,6 +403,11 @@ def read_recipe(path):
     if function is not None and not isinstance(function, str):
         raise NetlistError(f"{source}:{function_line}: function is not a string")
 
+    # Check the placer
+    placer = data.get("placer", "euler")
+    if placer not in PLACERS:
+        raise NetlistError(f"{source}: placer {placer!r} is not one of {', '.join(PLACERS)}")
+
     return Recipe(
         drive=drive,
         rated_load_ff=float(load),
@@ -409,6 +417,7 @@ def read_recipe(path):
         source=source,
         function=function,
         function_line=function_line,
+        placer=placer,
     )
 
 

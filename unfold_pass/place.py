@@ -285,7 +285,7 @@ def trails(graph, start=None):
 
     found = []
     for component in sorted(networkx.connected_components(work), key=lambda nodes: min(map(node_order, nodes))):
-        sub = work.subgraph(component)
+        sub = part(work, [(u, v, key) for u, v, key in work.edges(keys=True) if u in component])
         if not sub.number_of_edges():
             continue
         source = start if start in component else min(component, key=node_order)
@@ -319,8 +319,20 @@ def row_trails(fingers, start=None):
             for u, v, key, data in graph.edges(keys=True, data=True)
             if (data["model"], data["width"]) == (model, width)
         ]
-        found.extend(trails(graph.edge_subgraph(edges), start))
+        found.extend(trails(part(graph, edges), start))
     return found
+
+
+def part(graph, edges):
+    """A new graph of some edges, in the graph's own order.
+
+    networkx's subgraph views walk a small node set in its hash order, which would make the
+    placement depend on PYTHONHASHSEED.
+    """
+    wanted = set(edges)
+    sub = networkx.MultiGraph()
+    sub.add_edges_from((u, v, key, data) for u, v, key, data in graph.edges(keys=True, data=True) if (u, v, key) in wanted)
+    return sub
 
 
 def row_step(ends, finger):

@@ -1,46 +1,19 @@
 # In-cell router
 
 import dataclasses
-import heapq
 
 import networkx
 
 from .errors import UnfoldError
+from .route_grid import ENDS, KINDS, LAYERS, LI, M1, RING, SIDES, Costs, Grid, Route, edge, offsets
+from .route_search import Search
 
-LI = "li"
-M1 = "m1"
-LAYERS = (LI, M1)
-
-# Costs of one step on each layer and of one via
-LI_STEP = 1
-M1_STEP = 2
-VIA_COST = 4
-# Added to a point's cost each time a rip-up is made over it
-HISTORY_COST = 3
-# Cost of entering another net's route while looking for the nets to rip up
-CONFLICT_COST = 100
-# Rip-ups allowed in one cell, counted over all its nets
-RIPUP_LIMIT = 100
-
-STEPS = ((1, 0), (-1, 0), (0, 1), (0, -1))
-SIDES = ((-1, 0), (1, 0))
-ENDS = ((0, -1), (0, 1))
-RING = tuple((di, dj) for di in (-1, 0, 1) for dj in (-1, 0, 1) if (di, dj) != (0, 0))
+# Passes allowed in one cell
+PASS_LIMIT = 400
 
 
 class RouteError(UnfoldError):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Grid:
-    """Routing grid, columns at 0.23 um and rows at 0.34 um."""
-
-    columns: int
-    rows: int
-
-    def contains(self, point):
-        return 0 <= point[0] < self.columns and 0 <= point[1] < self.rows
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,47 +37,11 @@ class Net:
 
 
 @dataclasses.dataclass(frozen=True)
-class Route:
-    """Points, edges and vias of one net. The li points include every point the net owns."""
-
-    li: frozenset = frozenset()
-    li_edges: frozenset = frozenset()
-    m1: frozenset = frozenset()
-    m1_edges: frozenset = frozenset()
-    vias: frozenset = frozenset()
-
-    def points(self, layer):
-        return self.li if layer == LI else self.m1
-
-    def edges(self, layer):
-        return self.li_edges if layer == LI else self.m1_edges
-
-
-@dataclasses.dataclass(frozen=True)
 class Routes:
-    """Route of every net by name, the nets routed in the order their routes were laid, and the rip-ups spent."""
+    """Route of every net by name, and the passes taken."""
 
     nets: dict
-    order: tuple = ()
-    ripups: int = 0
-
-
-@dataclasses.dataclass(frozen=True)
-class Laid:
-    """One net's tree, with the other nets it runs into and the nodes where it does."""
-
-    route: Route
-    conflicts: frozenset
-    contested: frozenset
-
-
-def edge(first, second):
-    return (first, second) if first < second else (second, first)
-
-
-def offsets(point, moves):
-    i, j = point
-    return [(i + di, j + dj) for di, dj in moves]
+    passes: int = 0
 
 
 def span(net):
@@ -180,304 +117,48 @@ def validate(grid, blocked, nets, prefix=""):
 # Router
 
 
-class Router:
-    """Nets routed so far, and the cost that rip-ups have left on the grid."""
-
-    def __init__(self, grid, blocked, nets):
-        self.grid = grid
-        self.size = grid.columns * grid.rows
-        self.nets = nets
-        self.routes = {}
-        self.footprints = {}
-        self.history = [0] * (2 * self.size)
-        self.distances = {}
-        self.adjacent = [[self.index(near) for near in self.near(self.point(spot), STEPS)] for spot in range(self.size)]
-        self.open = [[0] * self.size for _ in range(3)]
-        for kind, layer in enumerate(LAYERS):
-            for point in blocked.get(layer, ()):
-                self.open[kind][self.index(point)] = None
-
-    def index(self, point):
-        return point[1] * self.grid.columns + point[0]
-
-    def point(self, index):
-        j, i = divmod(index, self.grid.columns)
-        return (i, j)
-
-    def near(self, point, moves):
-        return [near for near in offsets(point, moves) if self.grid.contains(near)]
-
-    def spots(self, point, moves):
-        return [self.index(near) for near in [point, *offsets(point, moves)] if self.grid.contains(near)]
-
-    def lay(self, name, route):
-        self.routes[name] = route
-        self.footprints.pop(name, None)
-
-    def footprint(self, name):
-        """Spots that a net closes to every other net: on li by its owned shapes, then on li, m1 and for a via by its route."""
-        cached = self.footprints.get(name)
-        if cached is not None:
-            return cached
-        owned = self.nets[name].owned
-        fixed = set()
-        for point in owned:
-            fixed.update(self.spots(point, SIDES))
-        closed = [set(), set(), set()]
-        route = self.routes.get(name)
-        if route is not None:
-            for point in route.li - owned:
-                closed[0].update(self.spots(point, SIDES))
-            for point in route.m1:
-                closed[1].update(self.spots(point, SIDES))
-                closed[2].update(self.index(near) for near in self.near(point, RING))
-            for point in route.vias:
-                closed[1].update(self.index(near) for near in self.near(point, RING))
-                closed[2].update(self.spots(point, RING))
-        self.footprints[name] = (fixed, closed)
-        return fixed, closed
-
-    def entry_costs(self, name, soft_mode):
-        """Extra cost of entering each spot on li, on m1 and for a via, None where it is closed.
-
-        Blocked spots and other nets' owned shapes are always closed. In soft mode the other nets' routes can be
-        entered at a cost.
-        """
-        costs = [list(row) for row in self.open]
-        mark = CONFLICT_COST if soft_mode else None
-        others = [other for other in sorted(self.nets) if other != name]
-        for other in others:
-            for row, spots in zip(costs, self.footprint(other)[1]):
-                for spot in spots:
-                    if row[spot] is not None:
-                        row[spot] = mark
-        for other in others:
-            for spot in self.footprint(other)[0]:
-                costs[0][spot] = None
-        return costs
-
-    def distance(self, terminal):
-        """Steps from every spot to a terminal's box, the search's estimate of the cost left."""
-        cached = self.distances.get(terminal)
-        if cached is None:
-            columns, rows = self.grid.columns, self.grid.rows
-            xs = [point[0] for point in terminal]
-            ys = [point[1] for point in terminal]
-            across = [max(min(xs) - i, 0, i - max(xs)) for i in range(columns)]
-            up = [max(min(ys) - j, 0, j - max(ys)) for j in range(rows)]
-            cached = [across[i] + up[j] for j in range(rows) for i in range(columns)]
-            self.distances[terminal] = cached
-        return cached
-
-    def search(self, tree, remaining, costs, closed_vias):
-        """Cheapest path from the tree to the nearest point of a remaining terminal, as node ids."""
-        size = self.size
-        history = self.history
-        adjacent = self.adjacent
-        targets = {self.index(point) for terminal in remaining for point in terminal}
-        entries = costs[0] + costs[1]
-        via_entries = costs[2]
-
-        # Estimate the cost left
-        estimate = self.distance(remaining[0])
-        for terminal in remaining[1:]:
-            estimate = list(map(min, estimate, self.distance(terminal)))
-        estimate = estimate + [value + VIA_COST for value in estimate]
-
-        unreached = 1 << 60
-        best = [unreached] * (2 * size)
-        parent = [None] * (2 * size)
-        heap = []
-        for node in sorted(tree):
-            best[node] = 0
-            heap.append((estimate[node], 0, node))
-        heapq.heapify(heap)
-        while heap:
-            _, cost, node = heapq.heappop(heap)
-            cost = -cost
-            if cost > best[node]:
-                continue
-
-            # Stop at a terminal
-            if node in targets:
-                path = [node]
-                while parent[path[-1]] is not None:
-                    path.append(parent[path[-1]])
-                return path[::-1]
-
-            layer, spot = divmod(node, size)
-            base = layer * size
-            step = LI_STEP if layer == 0 else M1_STEP
-
-            # Step along the layer
-            for near in adjacent[spot]:
-                following = base + near
-                extra = entries[following]
-                if extra is None:
-                    continue
-                total = cost + step + extra + history[following]
-                if total < best[following]:
-                    best[following] = total
-                    parent[following] = node
-                    heapq.heappush(heap, (total + estimate[following], -total, following))
-
-            # Change layer
-            following = (1 - layer) * size + spot
-            if spot in closed_vias or via_entries[spot] is None or entries[following] is None:
-                continue
-            total = cost + VIA_COST + via_entries[spot] + entries[following] + history[following]
-            if total < best[following]:
-                best[following] = total
-                parent[following] = node
-                heapq.heappush(heap, (total + estimate[following], -total, following))
-        return None
-
-    def connect(self, name, soft_mode=False):
-        """Route one net as a tree, nearest terminal first, or give None when a terminal cannot be reached.
-
-        In soft mode the other nets' routes can be entered at a cost, and the nets entered are returned.
-        """
-        net = self.nets[name]
-        costs = self.entry_costs(name, soft_mode)
-        points = [set(), set()]
-        edges = [set(), set()]
-        vias = set()
-        nodes = set()
-        refused = set()
-        remaining = list(net.terminals)
-        tree = {self.index(point) for point in remaining.pop(0)}
-
-        while remaining:
-            closed = set(refused)
-            for via in vias:
-                closed.update(self.index(near) for near in [via, *self.near(via, RING)])
-            path = self.search(tree, remaining, costs, closed)
-            if path is None:
-                return None
-            steps = [(node // self.size, self.point(node % self.size)) for node in path]
-
-            # Refuse a via next to an earlier one of this path
-            placed = [first[1] for first, second in zip(steps, steps[1:]) if first[0] != second[0]]
-            crowded = [via for k, via in enumerate(placed) if set(offsets(via, RING)) & set(placed[:k])]
-            if crowded:
-                refused.add(self.index(crowded[0]))
-                continue
-
-            # Add the path to the tree
-            for first, second in zip(steps, steps[1:]):
-                if first[0] != second[0]:
-                    vias.add(first[1])
-                else:
-                    edges[first[0]].add(edge(first[1], second[1]))
-            for layer, point in steps:
-                points[layer].add(point)
-            nodes.update(steps)
-            tree.update(path)
-
-            # Join the terminals touched
-            for terminal in list(remaining):
-                if terminal & points[0]:
-                    remaining.remove(terminal)
-                    tree.update(self.index(point) for point in terminal)
-
-        # Join neighbours that would leave a notch
-        li = points[0] | net.owned
-        for point in li:
-            right = (point[0] + 1, point[1])
-            if right in li and not (point in net.owned and right in net.owned):
-                edges[0].add(edge(point, right))
-        for point in points[1]:
-            right = (point[0] + 1, point[1])
-            if right in points[1]:
-                edges[1].add(edge(point, right))
-        for via in vias:
-            for end in offsets(via, ENDS):
-                if end in points[1]:
-                    edges[1].add(edge(via, end))
-
-        # Find the nets entered
-        conflicts = set()
-        contested = set()
-        if soft_mode:
-            for layer, point in sorted(nodes):
-                spot = self.index(point)
-                for kind in [layer, 2] if point in vias else [layer]:
-                    owners = {other for other in self.routes if other != name and spot in self.footprint(other)[1][kind]}
-                    if owners:
-                        conflicts.update(owners)
-                        contested.add((kind, point))
-
-        route = Route(frozenset(li), frozenset(edges[0]), frozenset(points[1]), frozenset(edges[1]), frozenset(vias))
-        return Laid(route, frozenset(conflicts), frozenset(contested))
-
-    def claimants(self, kind, point, name):
-        """Nodes of a net's route that close a point on li (0), on m1 (1) or for a via (2)."""
-        route = self.routes[name]
-        owned = self.nets[name].owned
-        nodes = []
-        if kind == 0:
-            nodes += [(0, near) for near in [point, *offsets(point, SIDES)] if near in route.li and near not in owned]
-        if kind == 1:
-            nodes += [(1, near) for near in [point, *offsets(point, SIDES)] if near in route.m1]
-            nodes += [(layer, near) for near in offsets(point, RING) if near in route.vias for layer in (0, 1)]
-        if kind == 2:
-            nodes += [(1, near) for near in offsets(point, RING) if near in route.m1]
-            nodes += [(layer, near) for near in [point, *offsets(point, RING)] if near in route.vias for layer in (0, 1)]
-        return nodes
-
-    def rip_up(self, names, contested):
-        """Remove routes, and make dearer both the points fought over and the points of the routes that closed them."""
-        dearer = set()
-        for kind, point in contested:
-            dearer.update((layer, point) for layer in ((kind,) if kind < 2 else (0, 1)))
-            for name in names:
-                dearer.update(self.claimants(kind, point, name))
-        for layer, point in dearer:
-            self.history[layer * self.size + self.index(point)] += HISTORY_COST
-        for name in names:
-            del self.routes[name]
-            self.footprints.pop(name, None)
+def listed(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else names[0]
 
 
-def route(grid, blocked, nets, *, cell=None, ripup_limit=RIPUP_LIMIT):
-    """Route every net of two or more terminals, shortest span first, ripping up and retrying within the limit."""
+def route(grid, blocked, nets, *, cell=None, pass_limit=PASS_LIMIT):
+    """Route every net of two or more terminals in each pass, shortest span first, until no spot is shared.
+
+    A spot that other nets close costs the present factor for each of them, which grows each pass, and the
+    history of the passes in which it was shared.
+    """
     prefix = f"{cell}: " if cell else ""
+    if type(pass_limit) is not int or pass_limit < 1:
+        raise RouteError(f"{prefix}the pass limit {pass_limit!r} is not a whole number of at least 1")
     validate(grid, blocked, nets, prefix)
-    router = Router(grid, blocked, nets)
+    costs = Costs(grid, blocked, nets)
+    search = Search(costs)
+    names = sorted((name for name, net in nets.items() if len(net.terminals) > 1), key=lambda name: (span(nets[name]), name))
 
-    def priority(name):
-        return (span(nets[name]), name)
+    for passes in range(1, pass_limit + 1):
+        # Route every net over the others
+        for name in names:
+            costs.lift(name)
+            found = search.connect(name)
+            if found is None:
+                raise RouteError(f"{prefix}net {name} cannot be routed, even through the other nets' routes")
+            costs.lay(name, found)
 
-    queue = sorted((name for name, net in nets.items() if len(net.terminals) > 1), key=priority)
-    order = []
-    ripups = 0
-    while queue:
-        name = queue.pop(0)
-        laid = router.connect(name)
-
-        # Find the nets in the way
-        if laid is None:
-            laid = router.connect(name, soft_mode=True)
-            if laid is None:
-                raise RouteError(f"{prefix}net {name} cannot be routed, even with every other route ripped up")
-            if laid.conflicts:
-                if ripups + len(laid.conflicts) > ripup_limit:
-                    raise RouteError(f"{prefix}net {name} cannot be routed within {ripup_limit} rip-ups")
-                ripups += len(laid.conflicts)
-                ripped = sorted(laid.conflicts, key=priority)
-                router.rip_up(ripped, laid.contested)
-                order = [other for other in order if other not in laid.conflicts]
-                queue = [name, *ripped, *queue]
-                continue
-
-        router.lay(name, laid.route)
-        order.append(name)
+        # Stop when no spot is shared
+        shared = costs.shared()
+        if not shared:
+            break
+        costs.remember(shared)
+    else:
+        kind, spot, sharing = shared[0]
+        count = f"{passes} pass" if passes == 1 else f"{passes} passes"
+        raise RouteError(f"{prefix}nets {listed(sharing)} still share {KINDS[kind]} {costs.point(spot)} after {count}")
 
     # Collect every net
     result = {}
     for name in sorted(nets):
-        result[name] = router.routes.get(name) or Route(li=nets[name].owned)
-    routes = Routes(result, tuple(order), ripups)
+        result[name] = costs.routes.get(name) or Route(li=nets[name].owned)
+    routes = Routes(result, passes)
     check(routes, grid, blocked, nets, cell=cell)
     return routes
 

@@ -10,9 +10,9 @@ module MUX2_4 (A0, A1, S, VGND, VNB, VPB, VPWR, X);
   output X;
   assign X = S ? A1 : A0;
   specify
-    if (~S) (A0 => X) = (0.259, 0.260);
-    if (S) (A1 => X) = (0.263, 0.259);
-    if (~A0 & A1) (S => X) = (0.310, 0.304);
-    if (A0 & ~A1) (S => X) = (0.274, 0.272);
+    if (~S) (A0 => X) = (0.258, 0.257);
+    if (S) (A1 => X) = (0.261, 0.258);
+    if (~A0 & A1) (S => X) = (0.307, 0.300);
+    if (A0 & ~A1) (S => X) = (0.273, 0.270);
   endspecify
 endmodule

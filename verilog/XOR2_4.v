@@ -9,9 +9,9 @@ module XOR2_4 (A, B, VGND, VNB, VPB, VPWR, X);
   output X;
   assign X = A ^ B;
   specify
-    if (~B) (A => X) = (0.326, 0.318);
-    if (B) (A => X) = (0.336, 0.345);
+    if (~B) (A => X) = (0.330, 0.322);
+    if (B) (A => X) = (0.336, 0.344);
     if (~A) (B => X) = (0.388, 0.378);
-    if (A) (B => X) = (0.394, 0.379);
+    if (A) (B => X) = (0.393, 0.379);
   endspecify
 endmodule

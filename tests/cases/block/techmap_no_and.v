@@ -10,3 +10,10 @@ endmodule
 module \$_XOR_ (input A, input B, output Y);
     XOR2_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .X(Y));
 endmodule
+
+module four_way_select (input [3:0] choices, input [1:0] choice, output chosen);
+    MUX4_4 _TECHMAP_REPLACE_ (
+        .A0(choices[0]), .A1(choices[1]), .A2(choices[2]), .A3(choices[3]),
+        .S0(choice[0]), .S1(choice[1]), .X(chosen)
+    );
+endmodule

@@ -29,9 +29,10 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 | MUX2_4 | X = S ? A1 : A0 | S inverter, two transmission gates, two-inverter buffer | 16 | drawn |
 | XOR2_4 | X = A ^ B | A and B inverters, a second B inverter for one pass device, lvt pass network, cross-coupled p keepers, two-inverter buffer | 25 | drawn |
 | GDIAND2_4 | X = A & B | true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 20 | drawn |
+| MUX4_4 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | S0 and S1 inverters, two levels of transmission gates, two-inverter buffer | 29 | drawn |
 | TAP | n tap to VPWR, p tap to VGND | | 1 | drawn |
 | FILL1, FILL4 | row filler | rails, nwell band and implants, no device | 1, 4 | drawn |
-| INV_4, BUF_8, MUX4_4, XNOR2_4, GDIOR2_4, TIEHI, TIELO | second ring | | | `todo:cell:NAME` in `signoff/pending` |
+| INV_4, BUF_8, XNOR2_4, GDIOR2_4, TIEHI, TIELO | second ring | | | `todo:cell:NAME` in `signoff/pending` |
 
 Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's detailed placer keeps it in a flipped (MX) row. The site keeps `SYMMETRY Y`.
 
@@ -39,17 +40,18 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 
 | Cell | Area (um2) | Nearest kit cell (um2) | Wiring (fF) | tpLH (ps) | tpHL (ps) | tpLH / tpHL at tt | Worst settle (ns) |
 |---|---|---|---|---|---|---|---|
-| INV_8 | 18.77 | inv_8, 11.26 | 5.84 | 136.9 | 136.5 | 1.004 | 0.39 |
-| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.54 | 260 to 311 | 260 to 305 | 0.997 to 1.019 | 0.62 |
-| XOR2_4 | 58.65 | xor2_4, 27.53 | 21.10 | 327 to 395 | 320 to 381 | 0.971 to 1.039 | 0.79 |
-| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.85 | 282 to 293 | 282 to 285 | 1.000 to 1.029 | 0.63 |
+| INV_8 | 18.77 | inv_8, 11.26 | 5.84 | 136.9 | 136.4 | 1.004 | 0.39 |
+| MUX2_4 | 37.54 | mux2_4, 15.01 | 11.28 | 259 to 308 | 258 to 302 | 1.003 to 1.019 | 0.62 |
+| MUX4_4 | 68.03 | mux4_4, 25.02 | 24.15 | 301 to 391 | 300 to 386 | 0.969 to 1.023 | 0.77 |
+| XOR2_4 | 58.65 | xor2_4, 27.53 | 20.61 | 331 to 394 | 324 to 380 | 0.972 to 1.037 | 0.79 |
+| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.83 | 284 to 295 | 283 to 285 | 1.005 to 1.036 | 0.63 |
 | TAP | 2.35 | | 0.49 | | | | |
 | FILL1 | 2.35 | | 0.51 | | | | |
 | FILL4 | 9.38 | | 1.30 | | | | |
 
-Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all four logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.912 to 1.072, XOR2_4 0.879 to 1.089, GDIAND2_4 1.000 to 1.077). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all five logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.914 to 1.070, MUX4_4 0.877 to 1.069, XOR2_4 0.878 to 1.084, GDIAND2_4 1.005 to 1.083). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
 
-Wire resistance slows every cell by about a fifth and moves its balance, so the balance is judged on the extraction with resistance. Both extractions of the present layouts at tt, from `signoff sim` on `signoff/unfold.toml` and on a copy without `parasitics = "rc"`:
+Wire resistance slows every cell by about a fifth and moves its balance, so the balance is judged on the extraction with resistance. Both extractions at tt of the four cells' layouts before the negotiating router, from `signoff sim` on `signoff/unfold.toml` and on a copy without `parasitics = "rc"`:
 
 | Cell | tpLH / tpHL, capacitance only | tpLH / tpHL, with resistance | tpLH (ps), capacitance only | tpLH (ps), with resistance |
 |---|---|---|---|---|
@@ -75,7 +77,7 @@ The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its re
 
 `make block` runs five steps into `build/block/`:
 
-1. Yosys (`block/map.tcl`) reads the RTL with `read_slang`, maps it with `abc -g AND,XOR,MUX` and puts the gates onto GDIAND2_4, XOR2_4, MUX2_4 and INV_8 with `block/techmap.v`. ABC runs its default script without `dc2`, which broke the multiplexers into AND gates. The script fails when another cell type or a constant remains.
+1. Yosys (`block/map.tcl`) reads the RTL with `read_slang`, keeping the eight 4-way selects of the shift amount's low two bits (`four_way_select`) as blackboxes, and puts each onto a MUX4_4 with `block/techmap.v` before synthesis, because ABC and `muxcover` form no 4:1 mux from the shifter. It maps the rest with `abc -g AND,XOR,MUX` and puts the gates onto GDIAND2_4, XOR2_4, MUX2_4 and INV_8. ABC runs its default script without `dc2`, which broke the multiplexers into AND gates. The script fails when another cell type or a constant remains, or when one of the five logic cells is missing.
 2. OpenROAD (`flow/block.tcl`) floorplans on `unfold15t` rows with the hd platform's tracks, places TAP with `tapcell -distance 14`, builds a power grid of met1 follow-pins 0.62 um wide with met4 and met5 straps, places the cells, fills the gaps with FILL4 and FILL1, and routes on met1 to met5. It has no resizer and no clock tree, because the library has no buffer yet. The site, rail width, tap cell, tap distance and fillers come from the rule table (`python -m unfold_pass.template`). It stops when detailed routing leaves a violation.
 3. Yosys (`block/prove.tcl`) proves the mapped netlist, read with the cells' Verilog models, equal to the RTL with `equiv_make`, `equiv_simple` and `equiv_induct`. An unproven output stops the build.
 4. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
@@ -99,7 +101,7 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 
 ## Characterisation
 
-`make lib` characterises the four logic cells at the two CI corners, tt_025C_1v80 and ss_100C_1v60, and writes `build/lib/unfold15t__CORNER.lib` for each. It runs four steps:
+`make lib` characterises the five logic cells at the two CI corners, tt_025C_1v80 and ss_100C_1v60, and writes `build/lib/unfold15t__CORNER.lib` for each. It runs four steps:
 
 1. `signoff extract signoff/unfold.toml` writes each cell's netlist with wire resistance to `build/extracted/`. The characteriser simulates exactly this netlist.
 2. `python -m unfold_pass.characterise` runs one ngspice 45 session for each cell and corner, one thread each, with the kit's combined models and the header that signoff writes. A pool of workers, one for each core that the process may use (or `JOBS`), runs the sessions in `build/char/CORNER/CELL/`. Each session loops over its table points with `alter`, and stops the cell with its name on a missing or garbled netlist, an ngspice error or a failed measure. A cell with no input, such as a tie cell, gets one session of leakage alone.
@@ -121,7 +123,7 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Pin capacitance | charge over swing at the pin, with the output at its rated load |
 | Leakage | every input state, from the supply and the input sources |
 
-Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from MUX2_4's energy item at ss, where signoff counts the supplies alone and the held input A1 gives 33.4 of the library's 114.6 fJ (listed in `signoff/pending`).
+Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from two energy items where signoff counts the supplies alone: MUX2_4's at ss, where the held input A1 gives 32.5 of the library's 112.4 fJ, and MUX4_4's at tt, where the held A1 and A3 give 106.8 of its 224.3 fJ (both listed in `signoff/pending`).
 
 A second simulation holds the energy to what a block really spends. `tests/test_energy.py` builds and extracts INV_8 and MUX2_4, drives each from INV_8 cells for four cycles at 100 MHz into 0.5 fF at tt (`tests/cases/energy/`), and sums the cell's supply, the held inputs' drivers and the switching driver's Q V on its net. It compares that with what the library books: the internal energy at the simulated slews, the input net's C_pin V squared, the load's C V squared and leakage.
 
@@ -137,12 +139,13 @@ The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated l
 
 | Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From held inputs (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 23 |
-| MUX2_4 | 310.1 | 303.5 | mux2_4: 377.2 / 435.6 | 148.2 | 43.8 | 64.3 | A0 11.5, A1 11.6, S 8.9 | 109 |
-| XOR2_4 | 394.2 | 379.0 | xor2_4: 518.7 / 286.2 | 187.4 | 11.6 | 62.0 | A 11.3, B 6.9 | 148 |
-| GDIAND2_4 | 291.4 | 282.9 | and2_4: 302.3 / 265.0 | 117.6 | 21.5 | 57.2 | A 4.1, B 14.5 | 60 |
+| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 29 |
+| MUX2_4 | 306.6 | 300.0 | mux2_4: 377.2 / 435.6 | 145.6 | 42.6 | 64.3 | A0 11.0, A1 11.3, S 8.9 | 153 |
+| MUX4_4 | 390.4 | 384.9 | mux4_4: 598.5 / 823.2 | 229.2 | 109.3 | not read | A0 19.5, A1 19.7, A2 18.2, A3 17.9, S0 10.3, S1 8.4 | 1249 |
+| XOR2_4 | 393.1 | 378.7 | xor2_4: 518.7 / 286.2 | 183.4 | 0 | 62.0 | A 11.6, B 7.5 | 212 |
+| GDIAND2_4 | 293.2 | 282.9 | and2_4: 302.3 / 265.0 | 118.0 | 21.8 | 57.2 | A 4.1, B 14.7 | 85 |
 
-The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their held inputs: at this point MUX2_4's S arc takes 43.8 fJ of its 148.2 fJ from A1, and GDIAND2_4's A arc 21.5 fJ of its 117.6 fJ from B.
+The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their held inputs: at this point MUX2_4's S arc takes 42.6 fJ of its 145.6 fJ from A1, MUX4_4's S0 arc 109.3 fJ of its 229.2 fJ from A1 and A3, since both of its first-level nodes switch, and GDIAND2_4's A arc 21.8 fJ of its 118.0 fJ from B. The kit's mux4_4 energy was not read, because the Liberty reader used here stops on its power tables.
 
 ## Building one cell
 
@@ -189,7 +192,9 @@ The build writes the model `build/verilog/NAME.v` from it: one module with the s
 unfold-pass place tests/cases/placement/mux2_tg/mux2_tg.cdl
 ```
 
-The command folds the devices of any CDL file, with the `recipe.toml` beside it or none, and prints the column order of the n and p rows from the Euler placer and the exact placer with the number of diffusion breaks of each. Without a recipe, n and p fingers on one gate are partners. The exact placer takes cells of up to 14 columns. The builds use the Euler placer.
+The command folds the devices of any CDL file, with the `recipe.toml` beside it or none, and prints the column order of the n and p rows from the Euler placer and the exact placer with the number of diffusion breaks of each. Without a recipe, n and p fingers on one gate are partners. The exact placer takes cells of up to 14 columns. A build uses the placer that the recipe names with `placer = "exact"` or `"euler"`, and the Euler placer by default. MUX4_4 names the exact placer, because the Euler placer leaves it 15 breaks, whose routing stays congested at the router's pass limit, where the exact placer leaves 14.
+
+Both placers give the same placement whatever Python's hash seed, because the Euler placer builds each row's graph and each component anew in the netlist's own order.
 
 `make study` runs both placers on the library's cells and the 20 netlists of `tests/cases/placement/`, writes `doc/placement_study.rst` and prints the share of cells where the Euler placer reaches the exact score. It fails when that share is under 80% or when the `miss:placer:NAME` rows of `signoff/pending` do not list exactly the cells that miss. CI does not run it. The last run placed 24 cells (the four logic cells of the library and the study set), and the Euler placer matched the exact score on 23 (96%). The miss is `mux4_tg`, with 14 breaks against 13.
 
@@ -211,6 +216,8 @@ The reader refuses, with the file and line, a schematic or recipe that the templ
 | an output pin that no drain or source reaches | an output must be driven |
 | a p device named in `restoring` | only n devices take the restoring flavour |
 | a `rated_load_ff` that is not a finite positive number | |
+| a `rated_load_ff` of 0.5 fF or less | the characterisation table's first load is 0.5 fF |
+| a `placer` other than `euler` or `exact` | |
 | a file that is not UTF-8 text | |
 
 The drawing refuses a cell drawn wider than the 27.14 um (59 sites) that fits between two taps, and gives both widths, because diffusion breaks widen a cell beyond its column count. A cell name that starts with `unfold15t_frame_`, in any case, is refused too, because the generator writes its frames under those names.
@@ -239,16 +246,19 @@ Every number of the template is kept in `templates/unfold15t.toml`. The site is 
 
 Columns sit one gate pitch (0.46 um) apart. A diffusion break in either row puts three pitches between the two gates, so that the diffusions keep 0.27 um (difftap.3). Two neighbouring gate contacts of different nets on one contact row are put two pitches apart, so that their poly pads keep 0.21 um (poly.2). Every other step keeps the contact columns on the routing grid's even columns. Neighbouring gates of one net on one contact row share a poly bar and one contact.
 
-The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the diffusion contacts, and 0.34 um in y on the li1 tracks. It routes on li1 and straps crossings on met1. A grid point near the fixed li1 of one net belongs to that net, and a point near two nets is blocked. Each signal pin first reserves a point of its own li1 over a track crossing, with the point below it, because the pin's landing reaches a unit under the grid's square. Where a pin then finds no crossing clear of other nets, the cell is routed again, and the pin may take a crossing one row above its own li1, or a point below that only its own li1 crowds. Gaps under the spacing inside one net are closed after routing, on li1 and on met1. The in-cell met1 stays 0.07 um inside the cell's sides and clear of the rails.
+The router works on a grid of 0.23 um in x, starting at x = 0.26 um over the diffusion contacts, and 0.34 um in y on the li1 tracks. It routes on li1 and straps crossings on met1. A grid point near the fixed li1 of one net belongs to that net, and a point near two nets is blocked.
 
-| Cell | Columns | Breaks | Grid | Rip-ups | Vias | Routing time (s) |
+The nets negotiate for the grid as in PathFinder. Each pass routes every net again, shortest span first, and a net may enter a point that other nets' routes close, at a price. A step costs its base (li1 1, met1 2, a via 4) plus the point's history, and that sum again for each net sharing the point times the present factor. The present factor starts at 2 and grows 1.2 times a pass, to at most 100. Each pass adds 1 to the history of every shared point and keeps 95% of the history, so that a point fought over stays dear without closing for good. Routing ends when no point is shared, and fails after 400 passes with the cell, the nets and a point that they still share. The same netlist gives the same routes whatever the order of its nets or Python's hash seed. Each signal pin first reserves a point of its own li1 over a track crossing, with the point below it, because the pin's landing reaches a unit under the grid's square. No met1 may take that crossing or the grid points on either side of it, because the block router puts a via there whose met1 pad reaches 0.145 um each way. Where a pin then finds no crossing clear of other nets, the cell is routed again, and the pin may take a crossing one row above its own li1, or a point below that only its own li1 crowds. Gaps under the spacing inside one net are closed after routing, on li1 and on met1. The in-cell met1 stays 0.07 um inside the cell's sides and clear of the rails.
+
+| Cell | Columns | Breaks | Grid | Passes | Vias | Routing time (s) |
 |---|---|---|---|---|---|---|
-| INV_8 | 6 | 0 | 15 x 15 | 0 | 2 | 0.020 |
-| MUX2_4 | 7 | 6 | 31 x 15 | 0 | 12 | 0.033 |
-| XOR2_4 | 13 | 9 | 49 x 15 | 82 | 20 | 0.288 |
-| GDIAND2_4 | 8 | 9 | 39 x 15 | 0 | 18 | 0.044 |
+| INV_8 | 6 | 0 | 15 x 15 | 1 | 2 | 0.009 |
+| MUX2_4 | 7 | 6 | 31 x 15 | 4 | 12 | 0.063 |
+| MUX4_4 | 12 | 14 | 57 x 15 | 15 | 32 | 0.744 |
+| XOR2_4 | 13 | 9 | 49 x 15 | 7 | 20 | 0.199 |
+| GDIAND2_4 | 8 | 9 | 39 x 15 | 8 | 18 | 0.154 |
 
-The times were taken in one Python session calling the drawing of each library cell on this machine. Four of the 13 study netlists with a recipe (`mux2_tg`, `mux4_tg`, `xnor2_cpl` and `xor2_cpl`) exhaust the router's 100 rip-ups and are listed as misses.
+The times were taken in one Python session calling the drawing of each library cell on this machine. The router that routed one net at a time needed 0, 0, 82 and 0 rip-ups for INV_8, MUX2_4, XOR2_4 and GDIAND2_4, and gave up on four of the 12 study netlists with a recipe. The negotiating router routes `xor2_cpl` in 45 passes. `mux2_tg`, `mux4_tg` and `xnor2_cpl` still end their 400 passes with two nets sharing a point, and are listed as misses. Without the met1 kept off the pins' landings, `mux2_tg` and `xnor2_cpl` routed in 15 and 44 passes, but OpenROAD found no access point for MUX4_4's S1 in the block.
 
 ## Tests
 
