@@ -64,7 +64,7 @@ INV_8 and XOR2_4 were resized on the extraction with resistance. INV_8's n finge
 
 ## Block
 
-The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its result (`block/rtl/shifter.sv`). A `rotate` input chooses a rotate or a zero-filling shift, and an `odd` input chooses which count of ones sets `parity`, so the block uses every logic cell and its RTL holds no constant.
+The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its result (`block/rtl/shifter.sv`). A radix-4 stage of 4-way selects shifts by the amount's low two bits and a stage of 2-way selects by the third. A `rotate` input chooses a rotate or a zero-filling shift, and an `odd` input chooses which count of ones sets `parity`, so the block uses every logic cell and its RTL holds no constant.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -87,16 +87,16 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 
 | Figure | Value |
 |---|---|
-| Logic cells | 24 MUX2_4, 8 XOR2_4, 7 GDIAND2_4, 1 INV_8 |
-| Taps and fillers | 28 TAP, 216 FILL4, 80 FILL1 |
-| Core area | 3997.58 um2 |
-| Utilisation | 44.6% with taps, 43.0% logic cells alone |
-| Wire length | 2036 um, on met1 to met3 |
-| Vias | 331 |
-| Detailed routing | 0 violations, 19.7 s |
-| `make block` | 22 s in all, 50 s of CPU |
+| Logic cells | 8 MUX4_4, 8 MUX2_4, 8 XOR2_4, 7 GDIAND2_4, 1 INV_8 |
+| Taps and fillers | 28 TAP, 214 FILL4, 88 FILL1 |
+| Core area | 3941.28 um2 |
+| Utilisation | 43.8% with taps, 42.1% logic cells alone |
+| Wire length | 2161 um, on met1 to met3 |
+| Vias | 324 |
+| Global and detailed routing | 0 violations, 25.4 s |
+| `make block` | 34 s in all, 87 s of CPU in place and route |
 | Signoff `routed` | 447 devices match in lvs; no violation in Magic's or KLayout's DRC |
-| Equivalence proof | 9 of 9 outputs proven, 0.1 s |
+| Equivalence proof | 28 of 28 equivalence cells proven (9 outputs and 19 inner bits), 0.2 s |
 | Gate-level simulation | 8192 vectors, 0 mismatches, 0.4 s |
 
 ## Characterisation
