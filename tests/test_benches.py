@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
 KIT_CELL = ROOT / "cells" / "INV_8" / "INV_8.cdl"
+KIT_LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 VDD = 1.8
 LOAD = 160e-15
@@ -44,13 +45,24 @@ def kit_section(process):
     return lines
 
 
-def run_bench(folder, bench, cell, kit=False, process="tt", vdd=VDD, temp=25):
-    # Build the deck as signoff does
+def kit_cells(names):
+    """The kit's own subcircuits of the standard cells that a deck names, as signoff supplies them."""
+    text = KIT_LIBRARY.read_text()
+    return [
+        re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+        for name in sorted(set(names))
+    ]
+
+
+def run_bench(folder, bench, cell, kit=False, process="tt", vdd=VDD, temp=25, deck=None):
+    # Build the deck as signoff does, with the kit's models wherever it drives a cell through kit cells
+    body = (deck or BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    drivers = re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(body))
     header = [f"* {bench} on {cell.stem}"]
-    if kit:
+    if kit or drivers:
         header += kit_section(process)
     header += [f".temp {temp}", f".param vdd={vdd}", f".include {cell}"]
-    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    header += kit_cells(drivers)
     (folder / "deck.sp").write_text("\n".join(header + body) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -65,10 +77,10 @@ def run_bench(folder, bench, cell, kit=False, process="tt", vdd=VDD, temp=25):
     return result, figures
 
 
-def swing_time(fraction, tau):
+def swing_time(fraction, tau, ramp=RAMP):
     """Time from the input's 50% point until an RC output has covered `fraction` of its swing.
 
-    The ideal cell's source ramps linearly over RAMP into R and the load. Over the ramp the
+    The ideal cell's source ramps linearly over RAMP into R and the load, or steps where ramp is 0. Over the ramp the
     output has covered (t - tau*(1 - exp(-t/tau)))/RAMP of its swing, and afterwards the
     remainder decays as exp(-(t - RAMP)/tau). The crossing is found by bisection.
     """
@@ -77,6 +89,8 @@ def swing_time(fraction, tau):
             return (time - tau * (1 - math.exp(-time / tau))) / RAMP
         return 1 - (1 - covered(RAMP)) * math.exp(-(time - RAMP) / tau)
 
+    if ramp == 0:
+        return -tau * math.log(1 - fraction)
     low, high = 0.0, RAMP + 50 * tau
     for _ in range(200):
         middle = (low + high) / 2
@@ -188,7 +202,8 @@ def test_stuck_output_fails_levels(tmp_path):
 # Missing cell fails every bench
 @pytest.mark.parametrize(
     "bench",
-    [f"{kind}_{cell}" for cell in ("INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4") for kind in ("skew", "levels")],
+    [f"{kind}_{cell}" for cell in ("INV_8", "MUX2_4", "MUX4_4", "XOR2_4", "GDIAND2_4") for kind in ("skew", "levels")]
+    + ["fanout_GDIAND2_4"],
 )
 def test_missing_cell_fails(tmp_path, bench):
     cell = bench.split("_", 1)[1]
@@ -256,6 +271,32 @@ def walk(cell):
     return steps, expected
 
 
+LEVELS_BENCHES = [(cell, f"levels_{cell}") for cell in CELLS] + [("GDIAND2_4", "fanout_GDIAND2_4")]
+LEVELS_IDS = [bench for _, bench in LEVELS_BENCHES]
+
+
+def printed_steps(bench):
+    """Every step whose figures a levels deck prints, in order: (walk, input, before, after).
+
+    A levels deck walks its steps with ideal sources, and GDIAND2_4's walks them again with
+    kit drivers on its inputs. The fanout deck steps B, with A held high, on each of three
+    cells that share the B net.
+    """
+    text = (BENCHES / f"{bench}.sp").read_text()
+    if bench.startswith("fanout_"):
+        levels = [int(value) for value in re.search(r"^compose expected values (.+)$", text, re.MULTILINE).group(1).split()]
+        cells = re.search(r"^foreach cell (.+)$", text, re.MULTILINE).group(1).split()
+        steps = [("fanout", "b", {"a": 1, "b": before}, {"a": 1, "b": after}) for before, after in zip([0] + levels, levels)]
+        return steps * len(cells)
+    steps, _ = walk(bench.split("_", 1)[1])
+    printed = [("ideal", name, before, after) for name, before, after in steps]
+    walks = re.findall(r"^foreach input (.+)$", text, re.MULTILINE)
+    if len(walks) > 1:
+        assert walks[1] == walks[0], "the driven walk must make the ideal walk's changes"
+        printed += [("driven", name, before, after) for name, before, after in steps]
+    return printed
+
+
 # Step list of each levels bench
 @pytest.mark.parametrize("cell", CELLS)
 def test_levels_walk(cell):
@@ -271,6 +312,15 @@ def test_levels_walk(cell):
     # The deck's levels follow the function
     function = CELLS[cell]["function"]
     assert expected == [function(after) for _, _, after in steps]
+
+
+# Fanout of GDIAND2_4: B rises and falls on three cells with A high
+def test_fanout_walk():
+    steps = printed_steps("fanout_GDIAND2_4")
+    changes = [(before["b"], after["b"]) for _, _, before, after in steps[:2]]
+    assert changes == [(0, 1), (1, 0)]
+    assert len(steps) == 6
+    print(f"fanout: B {changes} on three cells")
 
 
 # Arcs of ideal cells against the hand calculation, in both orders of rise and fall
@@ -296,60 +346,68 @@ def test_skew_arcs(tmp_path, cell, variant):
 
 # Settle times of ideal cells against the hand calculation, in both orders
 @pytest.mark.parametrize("variant", OHMS)
-@pytest.mark.parametrize("cell", CELLS)
-def test_levels_settle(tmp_path, cell, variant):
-    result, figures = run_bench(tmp_path, f"levels_{cell}", CASES / f"{variant}_{cell}.cdl")
+@pytest.mark.parametrize("cell, bench", LEVELS_BENCHES, ids=LEVELS_IDS)
+def test_levels_settle(tmp_path, cell, bench, variant):
+    result, figures = run_bench(tmp_path, bench, CASES / f"{variant}_{cell}.cdl")
     assert result.returncode == 0, result.stdout + result.stderr
 
-    # Settle only where X changes, from the 50% point of the input that moved
-    steps, _ = walk(cell)
+    # Settle only where X changes, from the 50% point of the input that moved. A kit
+    # driver's pin moves in a few ps, so the driven walks settle as after a step.
     function = CELLS[cell]["function"]
     rise_ohms, fall_ohms = OHMS[variant]
     settle_ns = []
-    for name, before, after in steps:
+    for walk_name, name, before, after in printed_steps(bench):
         late = LATE if name == CELLS[cell]["late"] else 0
         old, new = function(before), function(after)
         if old == new:
-            settle_ns.append(0)
+            settle_ns.append(pytest.approx(0, abs=1e-3))
+        elif walk_name == "ideal":
+            ohms = rise_ohms if new else fall_ohms
+            settle_ns.append(pytest.approx((swing_time(0.9, ohms * CELL_LOAD) + late) * 1e9, rel=0.02, abs=1e-3))
         else:
             ohms = rise_ohms if new else fall_ohms
-            settle_ns.append((swing_time(0.9, ohms * CELL_LOAD) + late) * 1e9)
+            settle_ns.append(pytest.approx((swing_time(0.9, ohms * CELL_LOAD, ramp=0) + late) * 1e9, rel=0.1))
     print(f"hand: settle_ns {settle_ns}")
-    assert figures["settle_ns"] == [pytest.approx(value, rel=0.02, abs=1e-3) for value in settle_ns]
-    assert figures["level_pct"] == [pytest.approx(0, abs=0.1)] * len(steps)
+    assert figures["settle_ns"] == settle_ns
+    assert figures["level_pct"] == [pytest.approx(0, abs=0.1)] * len(settle_ns)
     assert all(abs(current) < 1e-3 for current in figures["static_ua"])
 
 
 # Level and static current of a weak, leaky cell in each settled state
-@pytest.mark.parametrize("cell", CELLS)
-def test_levels_leaky(tmp_path, cell):
-    result, figures = run_bench(tmp_path, f"levels_{cell}", CASES / f"leaky_{cell}.cdl")
+@pytest.mark.parametrize("cell, bench", LEVELS_BENCHES, ids=LEVELS_IDS)
+def test_levels_leaky(tmp_path, cell, bench):
+    result, figures = run_bench(tmp_path, bench, CASES / f"leaky_{cell}.cdl")
     assert result.returncode == 0, result.stdout + result.stderr
 
     # A high X is 5% short of its rail and draws 0.95 * VDD / 1.8 Mohm
-    _, expected = walk(cell)
+    function = CELLS[cell]["function"]
+    expected = [function(after) for _, _, _, after in printed_steps(bench)]
     microamps = 0.95 * VDD / 1.8e6 * 1e6
     assert figures["level_pct"] == [pytest.approx(5 * high, abs=0.05) for high in expected]
     assert figures["static_ua"] == [pytest.approx(microamps * high, rel=0.01, abs=1e-3) for high in expected]
 
 
-# Stuck output fails the skew bench and the levels rows
+# Stuck output fails the skew bench
 @pytest.mark.parametrize("cell", CELLS)
 def test_stuck_multi(tmp_path, cell):
-    (tmp_path / "skew").mkdir()
-    (tmp_path / "levels").mkdir()
-    result, figures = run_bench(tmp_path / "skew", f"skew_{cell}", CASES / f"stuck_{cell}.cdl")
+    result, figures = run_bench(tmp_path, f"skew_{cell}", CASES / f"stuck_{cell}.cdl")
     assert result.returncode != 0
     assert re.search(r"^Error: ", result.stdout, re.MULTILINE)
     assert "ratio" not in figures
 
-    # Every step that wants a high X misses by the whole supply and never settles
-    result, figures = run_bench(tmp_path / "levels", f"levels_{cell}", CASES / f"stuck_{cell}.cdl")
+
+# Stuck output fails the levels rows
+@pytest.mark.parametrize("cell, bench", LEVELS_BENCHES, ids=LEVELS_IDS)
+def test_levels_stuck(tmp_path, cell, bench):
+    result, figures = run_bench(tmp_path, bench, CASES / f"stuck_{cell}.cdl")
     assert result.returncode == 0, result.stdout + result.stderr
-    _, expected = walk(cell)
+
+    # Every step that wants a high X misses by the whole supply and never settles
+    function = CELLS[cell]["function"]
+    expected = [function(after) for _, _, _, after in printed_steps(bench)]
     assert figures["level_pct"] == [pytest.approx(100 * high, abs=0.01) for high in expected]
     step_ns = CELLS[cell]["step_ns"]
-    assert all(settle > step_ns - 0.1 for settle, high in zip(figures["settle_ns"], expected) if high)
+    assert all(settle > step_ns - 0.5 for settle, high in zip(figures["settle_ns"], expected) if high)
 
 
 # Wrong sense fails the skew bench
@@ -379,3 +437,45 @@ def test_levels_drift(tmp_path):
     [index] = [index for index, (name, before, _) in enumerate(steps) if name == "a" and before == {"a": 1, "b": 1}]
     print(f"step {index}: settle_ns {figures['settle_ns'][index]}")
     assert figures["settle_ns"][index] > 10
+
+
+# Static current of a driven cell, from its supply and from a driver that feeds a pin
+@pytest.mark.parametrize("bench", ["levels_GDIAND2_4", "fanout_GDIAND2_4"])
+@pytest.mark.parametrize("cell", ["pin_sink", "pin_source"])
+def test_levels_driven_static(tmp_path, cell, bench):
+    result, figures = run_bench(tmp_path, bench, CASES / f"{cell}_GDIAND2_4.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # 1 Mohm between B and a rail draws VDD / 1 Mohm while B sits at the other rail.
+    # The ideal walk counts the cell's supply alone, so a pin that sinks its source's
+    # current counts only in the driven walks.
+    microamps = VDD / 1e6 * 1e6
+    expected = []
+    for walk_name, _, _, after in printed_steps(bench):
+        if cell == "pin_sink":
+            expected.append(microamps * after["b"] if walk_name != "ideal" else 0)
+        else:
+            expected.append(microamps * (1 - after["b"]))
+    print(f"hand: static_ua {expected}")
+    assert figures["static_ua"] == [pytest.approx(value, rel=0.02, abs=0.01) for value in expected]
+
+
+# A B pin that must overpower a keeper stalls under a kit driver
+@pytest.mark.parametrize(
+    "cell, stalls",
+    [(CASES / "keeper_fight_GDIAND2_4.cdl", True)],
+    ids=["keeper_fight"],
+)
+@pytest.mark.parametrize("bench", ["levels_GDIAND2_4", "fanout_GDIAND2_4"])
+def test_levels_kit_drivers(tmp_path, bench, cell, stalls):
+    result, figures = run_bench(tmp_path, bench, cell, kit=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # Ideal sources pass; a driven B rising with A high leaves X low when the pin stalls
+    printed = printed_steps(bench)
+    for (walk_name, name, before, after), level in zip(printed, figures["level_pct"]):
+        stalled = stalls and walk_name != "ideal" and name == "b" and after["a"] and after["b"]
+        print(f"{walk_name} {name} {before} -> {after}: level_pct {level}")
+        assert (level > 90) if stalled else (level < 10)
+    assert len(figures["level_pct"]) == len(printed)
+

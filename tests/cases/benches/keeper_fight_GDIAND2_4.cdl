@@ -1,0 +1,16 @@
+* GDIAND2_4 whose B pin feeds the GDI stage's pass device XMN2, which XMN6 holds low
+* until B passes the threshold of the BB inverter, so a weak B driver stalls
+.subckt GDIAND2_4 A B VGND VNB VPB VPWR X
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I X:O
+XMN1 BB B VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMP1 BB B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
+XMN2 GDI A B VNB sky130_fd_pr__nfet_01v8_lvt w=0.73 l=0.15
+XMP2 GDI A VGND VPB sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
+XMN3 GDI_B A BB VNB sky130_fd_pr__nfet_01v8_lvt w=0.77 l=0.15
+XMP3 GDI_B A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMP4 GDI GDI_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XMP5 GDI_B GDI VPWR VPB sky130_fd_pr__pfet_01v8 w=1.13 l=0.15
+XMN6 GDI GDI_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.46 l=0.15
+XMN7 X GDI_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 m=3
+XMP7 X GDI_B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=3
+.ends
