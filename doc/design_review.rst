@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26), of the characterisation (R16, R17, R18 and R24), of the repairs of energy and stale views (R27, R32 and V1 to V6), of the characterisation cost (C1) and of the 4:1 mux and the negotiating router (R28 to R30 and N1 to N5), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
+The plan of unfold-pass went through a design review before any design work, and each finding was fixed in the plan or carried as an open item. This page keeps the project's own record of those findings (R1 to R11), of the cases from the second review of the plan (S1 to S5), of the findings after the first cells (R12 to R14 and R25), of the cases found while building (B1 to B12), of the schematics that built with exit 0 and then failed sign-off (P1 to P13), of the first block (R15, R19, R20 and T1), of the cells' function (F1, F2 and R23), of the balance with wire resistance (R21, R22 and R26), of the characterisation (R16, R17, R18 and R24), of the repairs of energy and stale views (R27, R32 and V1 to V6), of the characterisation cost (C1), of the 4:1 mux and the negotiating router (R28 to R30 and N1 to N5) and of GDIAND2_4 under kit drivers (K1), with what covers each one now. A finding marked "later part" is carried by a row of ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -121,7 +121,7 @@ These cases were found by reading the plan and the specification. Each one that 
    * - S2
      - A levels bench that steps the vectors in one order can miss the weak transition of a GDI stage.
      - Every levels bench makes every single-input change in both directions from every settled vector.
-     - Held, with other figures. A GDI AND stage on the schematic (lvt n 1.0 um, p 2.0 um, bulks on the rails, two inverters, 80 fF) at ss, 1.60 V and -40 C in ngspice 45: after A fell with B high, the GDI node drifted through the inverter's 0.74 V threshold 45 ns after the edge and the output settled after 68 ns. After B fell with A high it settled after 0.76 ns. Every levels bench now makes every single-input change from every settled vector, and a bare GDI stage in ``tests/test_benches.py`` shows the drift. GDIAND2_4 has a complement stage, cross-coupled keepers and an n pull-down of the p-passed low, and settles within 0.54 ns at every corner.
+     - Held, with other figures. A GDI AND stage on the schematic (lvt n 1.0 um, p 2.0 um, bulks on the rails, two inverters, 80 fF) at ss, 1.60 V and -40 C in ngspice 45: after A fell with B high, the GDI node drifted through the inverter's 0.74 V threshold 45 ns after the edge and the output settled after 68 ns. After B fell with A high it settled after 0.76 ns. Every levels bench now makes every single-input change from every settled vector, and a bare GDI stage in ``tests/test_benches.py`` shows the drift. GDIAND2_4 has a complement stage, cross-coupled keepers and an n pull-down of the p-passed low, and meets the settle row at every corner (K1).
    * - S3
      - Level restoring is simulated only where n and p devices move together.
      - The sign-off configuration adds the corners ``sf_100C_1v60`` and ``fs_100C_1v60``, so every levels row also runs with skewed devices at 1.60 V, -40 C and 100 C.
@@ -475,3 +475,18 @@ The 4:1 mux and the negotiating router
      - No met1 may take a pin's reserved landing or the grid points on either side of it. The pass limit went from 100 to 400, because MUX4_4 then routes in 272 passes. ``mux2_tg`` and ``xnor2_cpl``, which routed without the rule, end their 400 passes sharing a point and are listed as misses.
      - ``make block`` and signoff ``routed`` (8 MUX4_4 in the block); ``tests/test_draw.py`` (every library cell, the study misses listed).
 
+Kit drivers
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - GDIAND2_4, A high, B rising from a kit inv_1: B stalls against XMN6 through XMN2, X stays low.
+     - XMN2 takes B through two inverters, so inputs drive gates only.
+     - ``levels_GDIAND2_4`` (kit drivers, shared B net); ``tests/test_benches.py``.

@@ -463,8 +463,8 @@ def test_levels_driven_static(tmp_path, cell, bench):
 # A B pin that must overpower a keeper stalls under a kit driver
 @pytest.mark.parametrize(
     "cell, stalls",
-    [(CASES / "keeper_fight_GDIAND2_4.cdl", True)],
-    ids=["keeper_fight"],
+    [(CASES / "keeper_fight_GDIAND2_4.cdl", True), (ROOT / "cells" / "GDIAND2_4" / "GDIAND2_4.cdl", False)],
+    ids=["keeper_fight", "GDIAND2_4"],
 )
 @pytest.mark.parametrize("bench", ["levels_GDIAND2_4", "fanout_GDIAND2_4"])
 def test_levels_kit_drivers(tmp_path, bench, cell, stalls):
@@ -479,3 +479,20 @@ def test_levels_kit_drivers(tmp_path, bench, cell, stalls):
         assert (level > 90) if stalled else (level < 10)
     assert len(figures["level_pct"]) == len(printed)
 
+
+# Power-up with both inputs high from kit buf_2 cells, at sf, 1.60 V and -40 C
+@pytest.mark.parametrize(
+    "cell, wrong",
+    [(CASES / "keeper_fight_GDIAND2_4.cdl", True), (ROOT / "cells" / "GDIAND2_4" / "GDIAND2_4.cdl", False)],
+    ids=["keeper_fight", "GDIAND2_4"],
+)
+def test_powerup_kit_drivers(tmp_path, cell, wrong):
+    result, figures = run_bench(
+        tmp_path, "powerup_GDIAND2_4", cell, process="sf", vdd=1.6, temp=-40, deck=CASES / "powerup_GDIAND2_4.sp",
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # X must come up high after the first ramp and after a power-down and return
+    for name in ("first_pct", "again_pct"):
+        [level] = figures[name]
+        assert (level > 90) if wrong else (level < 10), f"{name} {level}"

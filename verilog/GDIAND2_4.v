@@ -9,7 +9,7 @@ module GDIAND2_4 (A, B, VGND, VNB, VPB, VPWR, X);
   output X;
   assign X = A & B;
   specify
-    if (B) (A => X) = (0.283, 0.282);
-    if (A) (B => X) = (0.293, 0.283);
+    if (B) (A => X) = (0.287, 0.275);
+    if (A) (B => X) = (0.355, 0.347);
   endspecify
 endmodule

@@ -28,7 +28,7 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 | INV_8 | Y = !A | one inverter | 8 | drawn |
 | MUX2_4 | X = S ? A1 : A0 | S inverter, two transmission gates, two-inverter buffer | 16 | drawn |
 | XOR2_4 | X = A ^ B | A and B inverters, a second B inverter for one pass device, lvt pass network, cross-coupled p keepers, two-inverter buffer | 25 | drawn |
-| GDIAND2_4 | X = A & B | true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 20 | drawn |
+| GDIAND2_4 | X = A & B | B inverter and a second inverter that feeds the true GDI stage, true and complement GDI stages, cross-coupled p keepers, an n pull-down of the p-passed low, output inverter | 23 | drawn |
 | MUX4_4 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | S0 and S1 inverters, two levels of transmission gates, two-inverter buffer | 29 | drawn |
 | TAP | n tap to VPWR, p tap to VGND | | 1 | drawn |
 | FILL1, FILL4 | row filler | rails, nwell band and implants, no device | 1, 4 | drawn |
@@ -44,12 +44,14 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 | MUX2_4 | 37.54 | mux2_4, 15.01 | 11.28 | 259 to 308 | 258 to 302 | 1.003 to 1.019 | 0.62 |
 | MUX4_4 | 68.03 | mux4_4, 25.02 | 24.15 | 301 to 391 | 300 to 386 | 0.969 to 1.023 | 0.77 |
 | XOR2_4 | 58.65 | xor2_4, 27.53 | 20.61 | 331 to 394 | 324 to 380 | 0.972 to 1.037 | 0.79 |
-| GDIAND2_4 | 46.92 | and2_4, 8.76 | 13.83 | 284 to 295 | 283 to 285 | 1.005 to 1.036 | 0.63 |
+| GDIAND2_4 | 53.96 | and2_4, 8.76 | 16.49 | 288 to 357 | 276 to 349 | 1.022 to 1.043 | 0.72 |
 | TAP | 2.35 | | 0.49 | | | | |
 | FILL1 | 2.35 | | 0.51 | | | | |
 | FILL4 | 9.38 | | 1.30 | | | | |
 
-Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all five logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.914 to 1.070, MUX4_4 0.877 to 1.069, XOR2_4 0.878 to 1.084, GDIAND2_4 1.005 to 1.083). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all five logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.914 to 1.070, MUX4_4 0.877 to 1.069, XOR2_4 0.878 to 1.084, GDIAND2_4 0.917 to 1.107). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+
+Each levels bench drives the cell's inputs from ideal sources, which never stall. GDIAND2_4's bench also walks the same steps with each input driven by a `sky130_fd_sc_hd__inv_1`, the kit's weakest ordinary output. Its `fanout_GDIAND2_4` bench steps B up and down on three cells whose B net a `sky130_fd_sc_hd__buf_2` drives, with A held high, as the block wires its `rotate` input, and the rows `level_`, `settle_` and `static_fanout_GDIAND2_4` of `signoff/unfold.toml` hold it to the limits of the levels rows. With a kit driver the static current is what the cell's supply gives and what the driver feeds into a pin. GDIAND2_4 takes B through two inverters before its true GDI stage, so each input drives gates only and no driver has to overpower one of the cell's keepers. Its B arcs are about 70 ps slower than its A arcs, because the keeper XMP5 lets go of GDI_B only once B has passed both inverters.
 
 Wire resistance slows every cell by about a fifth and moves its balance, so the balance is judged on the extraction with resistance. Both extractions at tt of the four cells' layouts before the negotiating router, from `signoff sim` on `signoff/unfold.toml` and on a copy without `parasitics = "rc"`:
 
@@ -135,17 +137,17 @@ A second simulation holds the energy to what a block really spends. `tests/test_
 
 The last bench misses the test's 5% (`miss:energy:MUX2_4_held_A1`). Its internal energy agrees within 1.0%, but Liberty gives S one pin capacitance, 8.86 fF from the state A0 = 1, A1 = 0, where this state charges 6.55 fF. With the earlier definition, which kept the switching source's energy beyond Q V / 2, the INV_8 bench read 139.73 fJ (+17.1%).
 
-The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated load and a 100 ps ramp, the worst over each cell's arcs, and the kit's from `sky130_fd_sc_hd__tt_025C_1v80.lib` at the same point with the same interpolation. Energy is rise plus fall of the worst arc, and the held inputs' share of it comes from that arc's run at the rated point in `build/char/tt_025C_1v80/CELL/results.txt`. The CPU time is that of `make lib` for both corners on this machine.
+The figures below are read from `lib/unfold15t__tt_025C_1v80.lib` at the rated load and a 100 ps ramp, the worst over each cell's arcs, and the kit's from `sky130_fd_sc_hd__tt_025C_1v80.lib` at the same point with the same interpolation. Energy is rise plus fall of the worst arc, and the held inputs' share of it comes from that arc's run at the rated point in `build/char/tt_025C_1v80/CELL/results.txt`. The CPU time is that of one `make lib` for both corners on this machine, with eight sessions at once and other work sharing the machine.
 
 | Cell | tpLH (ps) | tpHL (ps) | Kit cell tpLH / tpHL (ps) | Energy (fJ) | From held inputs (fJ) | Kit cell energy (fJ) | Pin capacitance (fF) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 29 |
-| MUX2_4 | 306.6 | 300.0 | mux2_4: 377.2 / 435.6 | 145.6 | 42.6 | 64.3 | A0 11.0, A1 11.3, S 8.9 | 153 |
-| MUX4_4 | 390.4 | 384.9 | mux4_4: 598.5 / 823.2 | 229.2 | 109.3 | not read | A0 19.5, A1 19.7, A2 18.2, A3 17.9, S0 10.3, S1 8.4 | 1249 |
-| XOR2_4 | 393.1 | 378.7 | xor2_4: 518.7 / 286.2 | 183.4 | 0 | 62.0 | A 11.6, B 7.5 | 212 |
-| GDIAND2_4 | 293.2 | 282.9 | and2_4: 302.3 / 265.0 | 118.0 | 21.8 | 57.2 | A 4.1, B 14.7 | 85 |
+| INV_8 | 136.6 | 136.2 | inv_8: 222.8 / 115.8 | 49.5 | 0 | 37.7 | A 24.6 | 34 |
+| MUX2_4 | 306.6 | 300.0 | mux2_4: 377.2 / 435.6 | 145.6 | 42.6 | 64.3 | A0 11.0, A1 11.3, S 8.9 | 165 |
+| MUX4_4 | 390.4 | 384.9 | mux4_4: 598.5 / 823.2 | 229.2 | 109.3 | not read | A0 19.5, A1 19.7, A2 18.2, A3 17.9, S0 10.3, S1 8.4 | 1198 |
+| XOR2_4 | 393.1 | 378.7 | xor2_4: 518.7 / 286.2 | 183.4 | 0 | 62.0 | A 11.6, B 7.5 | 234 |
+| GDIAND2_4 | 355.2 | 346.8 | and2_4: 302.3 / 265.0 | 154.3 | 0 | 57.2 | A 4.3, B 4.2 | 106 |
 
-The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The pass cells draw a share of their energy from their held inputs: at this point MUX2_4's S arc takes 42.6 fJ of its 145.6 fJ from A1, MUX4_4's S0 arc 109.3 fJ of its 229.2 fJ from A1 and A3, since both of its first-level nodes switch, and GDIAND2_4's A arc 21.8 fJ of its 118.0 fJ from B. The kit's mux4_4 energy was not read, because the Liberty reader used here stops on its power tables.
+The kit's energies follow its own convention, which books the load differently, so only the order of size compares. The muxes draw a share of their energy from their held data inputs, which feed pass devices: at this point MUX2_4's S arc takes 42.6 fJ of its 145.6 fJ from A1, and MUX4_4's S0 arc 109.3 fJ of its 229.2 fJ from A1 and A3, since both of its first-level nodes switch. GDIAND2_4's inputs drive gates only, so its held input gives none. The kit's mux4_4 energy was not read, because the Liberty reader used here stops on its power tables.
 
 ## Building one cell
 
@@ -252,13 +254,13 @@ The nets negotiate for the grid as in PathFinder. Each pass routes every net aga
 
 | Cell | Columns | Breaks | Grid | Passes | Vias | Routing time (s) |
 |---|---|---|---|---|---|---|
-| INV_8 | 6 | 0 | 15 x 15 | 1 | 2 | 0.009 |
-| MUX2_4 | 7 | 6 | 31 x 15 | 4 | 12 | 0.063 |
-| MUX4_4 | 12 | 14 | 57 x 15 | 15 | 32 | 0.744 |
-| XOR2_4 | 13 | 9 | 49 x 15 | 7 | 20 | 0.199 |
-| GDIAND2_4 | 8 | 9 | 39 x 15 | 8 | 18 | 0.154 |
+| INV_8 | 6 | 0 | 15 x 15 | 1 | 2 | 0.008 |
+| MUX2_4 | 7 | 6 | 31 x 15 | 4 | 12 | 0.054 |
+| MUX4_4 | 12 | 14 | 57 x 15 | 272 | 33 | 6.691 |
+| XOR2_4 | 13 | 9 | 49 x 15 | 7 | 20 | 0.146 |
+| GDIAND2_4 | 9 | 11 | 45 x 15 | 5 | 20 | 0.131 |
 
-The times were taken in one Python session calling the drawing of each library cell on this machine. The router that routed one net at a time needed 0, 0, 82 and 0 rip-ups for INV_8, MUX2_4, XOR2_4 and GDIAND2_4, and gave up on four of the 12 study netlists with a recipe. The negotiating router routes `xor2_cpl` in 45 passes. `mux2_tg`, `mux4_tg` and `xnor2_cpl` still end their 400 passes with two nets sharing a point, and are listed as misses. Without the met1 kept off the pins' landings, `mux2_tg` and `xnor2_cpl` routed in 15 and 44 passes, but OpenROAD found no access point for MUX4_4's S1 in the block.
+The times were taken in one Python session calling the drawing of each library cell on this machine. The router that routed one net at a time needed 0, 0 and 82 rip-ups for INV_8, MUX2_4 and XOR2_4, and gave up on four of the 12 study netlists with a recipe. The negotiating router routes `xor2_cpl` in 45 passes. `mux2_tg`, `mux4_tg` and `xnor2_cpl` still end their 400 passes with two nets sharing a point, and are listed as misses. Without the met1 kept off the pins' landings, `mux2_tg` and `xnor2_cpl` routed in 15 and 44 passes, but OpenROAD found no access point for MUX4_4's S1 in the block.
 
 ## Tests
 
