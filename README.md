@@ -49,7 +49,7 @@ Every row cell and TAP carries `SYMMETRY X Y` in its LEF, so that OpenROAD's det
 | FILL1 | 2.35 | | 0.51 | | | | |
 | FILL4 | 9.38 | | 1.30 | | | | |
 
-Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all five logic cells, worst at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.914 to 1.070, MUX4_4 0.877 to 1.069, XOR2_4 0.878 to 1.084, GDIAND2_4 0.917 to 1.107). Kit areas are those of sky130_fd_sc_hd on its 9-track row.
+Every figure comes from the extracted layout, and every logic cell is extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are those of `signoff run signoff/unfold.toml` (checks `lvs` and `pex`). The delays cover every arc of a cell into its rated load (160 fF for INV_8, 80 fF for the others) with a 100 ps input ramp at tt, 25 C and 1.8 V, printed by `signoff sim signoff/unfold.toml skew_NAME --corner tt_025C_1v80`. The worst settle time is the slowest over every levels step at tt, ss and the skewed corners, each at -40 C and 100 C, from the same `signoff run`. It falls at ss and -40 C for every cell but INV_8, whose worst is at sf and -40 C. Every cell meets the locked skew, level, settle and static current rows. The stretch rows (0.97 to 1.03 at every corner) are missed by all five logic cells. Over the four configured corners, each at its own temperature, the worst is at fs, 100 C and 1.60 V (INV_8 0.724, MUX2_4 0.914 to 1.070, MUX4_4 0.877 to 1.069, XOR2_4 0.878 to 1.084, GDIAND2_4 0.917 to 1.107). At -40 C the balance moves further from 1, and the stretch rows fail there as well. Kit areas are those of sky130_fd_sc_hd on its 9-track row.
 
 Each levels bench drives the cell's inputs from ideal sources, which never stall. GDIAND2_4's bench also walks the same steps with each input driven by a `sky130_fd_sc_hd__inv_1`, the kit's weakest ordinary output. Its `fanout_GDIAND2_4` bench steps B up and down on three cells whose B net a `sky130_fd_sc_hd__buf_2` drives, with A held high, as the block wires its `rotate` input, and the rows `level_`, `settle_` and `static_fanout_GDIAND2_4` of `signoff/unfold.toml` hold it to the limits of the levels rows. With a kit driver the static current is what the cell's supply gives and what the driver feeds into a pin. GDIAND2_4 takes B through two inverters before its true GDI stage, so each input drives gates only and no driver has to overpower one of the cell's keepers. Its B arcs are about 70 ps slower than its A arcs, because the keeper XMP5 lets go of GDI_B only once B has passed both inverters.
 
@@ -122,7 +122,7 @@ Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make 
 | Windows | each edge's input ramp, then 0.7 ns and 0.8 ns for each rated load of output capacitance to settle; an output not within 1% of its rail at the window's end stops the cell, and doubling the settling time at the table's corners moved no delay by more than 0.05% (`step_check.json`) |
 | Solver | ngspice's KLU, about 1.6 times as fast as its default on these netlists, with figures within 0.05% of it |
 | Energy | the integral of voltage times current over the supply and every held input's source, less their leakage and the load's C V squared on the rising output edge; the switching input's source is left out, because the cell that drives it pays for that pin's charge, which the input net's switching power books from the pin capacitance |
-| Pin capacitance | charge over swing at the pin, with the output at its rated load |
+| Pin capacitance | charge over swing at the pin, with the output at its rated load, in the side state whose tables the library keeps (the larger of two such states where the pin has an arc for each sense). Other states of the other inputs charge more or less, MUX2_4's S and MUX4_4's S0 the most |
 | Leakage | every input state, from the supply and the input sources |
 
 Signoff's `liberty` check passes at both corners, and its `arcs` check re-simulates the tables within its bounds, apart from two energy items where signoff counts the supplies alone: MUX2_4's at ss, where the held input A1 gives 32.5 of the library's 112.4 fJ, and MUX4_4's at tt, where the held A1 and A3 give 106.8 of its 224.3 fJ (both listed in `signoff/pending`).
