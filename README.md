@@ -85,20 +85,20 @@ The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its re
 4. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
 5. Icarus Verilog (`block/simulate.sh`, `block/shifter_tb.v`) runs the routed netlist that OpenROAD writes, with the cells' models, against the RTL through all 8192 input vectors. It prints each mismatch and stops on any, and on a run of fewer vectors.
 
-Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` on this machine (8 cores, shared with other runs at the time) gave:
+Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` from a clean clone on this machine (8 cores, with no other run at the time) gave:
 
 | Figure | Value |
 |---|---|
 | Logic cells | 8 MUX4_4, 8 MUX2_4, 8 XOR2_4, 7 GDIAND2_4, 1 INV_8 |
-| Taps and fillers | 28 TAP, 214 FILL4, 88 FILL1 |
-| Core area | 3941.28 um2 |
-| Utilisation | 43.8% with taps, 42.1% logic cells alone |
-| Wire length | 2161 um, on met1 to met3 |
-| Vias | 324 |
-| Global and detailed routing | 0 violations, 25.4 s |
-| `make block` | 34 s in all, 87 s of CPU in place and route |
-| Signoff `routed` | 447 devices match in lvs; no violation in Magic's or KLayout's DRC |
-| Equivalence proof | 28 of 28 equivalence cells proven (9 outputs and 19 inner bits), 0.2 s |
+| Taps and fillers | 28 TAP, 218 FILL4, 75 FILL1 |
+| Core area | 3997.58 um2 |
+| Utilisation | 44.4% with taps, 42.8% logic cells alone |
+| Wire length | 2013 um, on met1 to met3 |
+| Vias | 313 |
+| Global and detailed routing | 0 violations, 19.4 s |
+| `make block` | 22 s in all, 59 s of CPU in place and route |
+| Signoff `routed` | 461 devices match in lvs; no violation in Magic's or KLayout's DRC |
+| Equivalence proof | 28 of 28 equivalence cells proven (9 outputs and 19 inner bits), 0.1 s |
 | Gate-level simulation | 8192 vectors, 0 mismatches, 0.4 s |
 
 ## Characterisation
@@ -264,4 +264,4 @@ The times were taken in one Python session calling the drawing of each library c
 
 ## Tests
 
-`make test` runs pytest. The tests drive Magic, ngspice, Yosys, Icarus Verilog, OpenSTA, KLayout's Python module and `signoff` itself (on scratch configurations of the repair cases and the fillers), and fail where one is missing. None of them needs `make` to have run first. The last clean-clone run of `.ci/run` gave 640 passed and 4 expected failures, which are the router misses listed in `signoff/pending`.
+`make test` runs pytest. The tests drive Magic, ngspice, Yosys, Icarus Verilog, OpenSTA, KLayout's Python module and `signoff` itself (on scratch configurations of the repair cases and the fillers), and fail where one is missing. None of them needs `make` to have run first. The last clean-clone run of `.ci/run` gave 738 passed and 4 expected failures, which are the `miss:router` and `miss:energy` rows of `signoff/pending`.
