@@ -80,25 +80,27 @@ def run_bench(folder, bench, cell, kit=False, process="tt", vdd=VDD, temp=25, de
 def swing_time(fraction, tau, ramp=RAMP):
     """Time from the input's 50% point until an RC output has covered `fraction` of its swing.
 
-    The ideal cell's source ramps linearly over RAMP into R and the load, or steps where ramp is 0. Over the ramp the
-    output has covered (t - tau*(1 - exp(-t/tau)))/RAMP of its swing, and afterwards the
-    remainder decays as exp(-(t - RAMP)/tau). The crossing is found by bisection.
+    The ideal cell's source ramps linearly over `ramp` into R and the load. Over the ramp the
+    output has covered (t - tau*(1 - exp(-t/tau)))/ramp of its swing, and afterwards the
+    remainder decays as exp(-(t - ramp)/tau). The crossing is found by bisection. A ramp of
+    0 is a step.
     """
-    def covered(time):
-        if time <= RAMP:
-            return (time - tau * (1 - math.exp(-time / tau))) / RAMP
-        return 1 - (1 - covered(RAMP)) * math.exp(-(time - RAMP) / tau)
-
     if ramp == 0:
         return -tau * math.log(1 - fraction)
-    low, high = 0.0, RAMP + 50 * tau
+
+    def covered(time):
+        if time <= ramp:
+            return (time - tau * (1 - math.exp(-time / tau))) / ramp
+        return 1 - (1 - covered(ramp)) * math.exp(-(time - ramp) / tau)
+
+    low, high = 0.0, ramp + 50 * tau
     for _ in range(200):
         middle = (low + high) / 2
         if covered(middle) < fraction:
             low = middle
         else:
             high = middle
-    return (low + high) / 2 - RAMP / 2
+    return (low + high) / 2 - ramp / 2
 
 
 # Delays of ideal cells against the hand calculation
