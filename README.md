@@ -85,7 +85,7 @@ The block is an 8-bit barrel shifter by a 3-bit amount with the parity of its re
 4. `flow/merge_gds.py` reads the routed DEF with KLayout and the sky130hd technology's layer map, and fills each placed cell from its finished GDS, to write `6_final.gds` with the block as its top cell `shifter`. It stops, naming the file, on a DEF it cannot read, a cell outside the library or a missing cell GDS. The file carries no dates, so the same sources give the same bytes.
 5. Icarus Verilog (`block/simulate.sh`, `block/shifter_tb.v`) runs the routed netlist that OpenROAD writes, with the cells' models, against the RTL through all 8192 input vectors. It prints each mismatch and stops on any, and on a run of fewer vectors.
 
-Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The last `make block` of `.ci/run` from a clean clone on this machine (8 cores, with no other run at the time) gave:
+Signoff's `routed` check judges `6_final.odb` and `6_final.gds`. The `make block` of a clean-clone `.ci/run` at commit 38a05cd on this machine (8 cores, with no other run at the time) gave:
 
 | Figure | Value |
 |---|---|
@@ -264,4 +264,4 @@ The times were taken in one Python session calling the drawing of each library c
 
 ## Tests
 
-`make test` runs pytest. The tests drive Magic, ngspice, Yosys, Icarus Verilog, OpenSTA, KLayout's Python module and `signoff` itself (on scratch configurations of the repair cases and the fillers), and fail where one is missing. None of them needs `make` to have run first. The last clean-clone run of `.ci/run` gave 738 passed and 4 expected failures, which are the `miss:router` and `miss:energy` rows of `signoff/pending`.
+`make test` runs pytest. The tests drive Magic, ngspice, Yosys, Icarus Verilog, OpenSTA, KLayout's Python module and `signoff` itself (on scratch configurations of the repair cases and the fillers), and fail where one is missing. None of them needs `make` to have run first. The clean-clone run of `.ci/run` at commit 38a05cd gave 738 passed and 4 expected failures, which are the `miss:router` and `miss:energy` rows of `signoff/pending`.
